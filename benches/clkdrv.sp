@@ -1,0 +1,161 @@
+clkdrv bench: S3-off to S1-off margin, phase non-overlap, true/complement skew, supply current
+*
+* The clock driver alone, fed by the bench clocks and loaded by its switches' gates.
+* Corner, vdd, fclk and temperature come from the sign-off header; this deck defines
+* none of them (cload and vcm are not used here: the cell drives only switch gates).
+*
+* Figures (each printed only when every crossing it needs was found):
+*   margin_s3_s1_ns  S3 fully open before S1 starts to open: the earlier of p1d falling
+*                    and p1db rising, minus the later of p1e falling and p1eb rising,
+*                    50 % points (target >= 0.3 ns at every corner)
+*   nonoverlap_ns    the smaller of: the earlier of p2 rising / p2b falling minus the
+*                    latest of the four phase-1 off edges; and the earliest of the four
+*                    phase-1 on edges minus the later of p2 falling / p2b rising (> 0)
+*   skew_ns          the largest |t50(x) - t50(xb)| over the three pairs, both edges
+*   edge_ns          the slowest 10-90 % output edge of the six outputs
+*   idd_ua           mean current from the supply over the last period
+* Edges are taken in the second period and at the start of the third, after the start-up
+* edges of the first.
+
+.include ../spice/clkdrv.spice
+
+* supply through 0.5 ohm
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+
+* bench clocks: 0 -> vdd, 0.5 ns edges, 50 ohm, phases 48 % of the period with 2 % gaps
+* (at 10 MHz: phi1 high 0-48 ns, phi2 high 50-98 ns, edge ends 2 ns apart)
+vphi1 phi1s 0 pulse(0 {vdd} 0 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
+rphi1 phi1s phi1 50
+vphi2 phi2s 0 pulse(0 {vdd} {0.5/fclk} 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
+rphi2 phi2s phi2 50
+* the period, read back by the control block
+vper tper 0 {1/fclk}
+
+xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
+
+* switch gate loads per output (estimates from the switch sizes, with their wiring)
+* p1e/p1eb: S3, S5, S6, CMFB and feedforward refresh switches
+cp1e p1e 0 250f
+cp1eb p1eb 0 250f
+* p1d/p1db: S1 input switches
+cp1d p1d 0 200f
+cp1db p1db 0 200f
+* p2/p2b: S2, S4 and CMFB switches
+cp2 p2 0 350f
+cp2b p2b 0 350f
+
+.tran 5p {3/fclk}
+
+.control
+save v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(vsrc) v(tper) i(vsup)
+run
+define max2(a, b) ((a) + (b) + abs((a) - (b))) / 2
+define min2(a, b) ((a) + (b) - abs((a) - (b))) / 2
+let per = v(tper)[0]
+let vhalf = v(vsrc)[0] / 2
+let v10 = v(vsrc)[0] * 0.1
+let v90 = v(vsrc)[0] * 0.9
+* window 1: phase-2 off edges and phase-1 on edges around 2T
+let w1a = 1.9 * per
+let w1b = 2.4 * per
+* window 2: phase-1 off edges and phase-2 on edges around 1.5T
+let w2a = 1.4 * per
+let w2b = 1.9 * per
+* the mean current is taken over the last period
+let w3a = 2 * per
+let w3b = 3 * per
+* sentinels: a measure that fails leaves its vector at -1 (times here are all > 0)
+let e_r = -1
+let eb_f = -1
+let d_r = -1
+let db_f = -1
+let p_f = -1
+let pb_r = -1
+let e_f = -1
+let eb_r = -1
+let d_f = -1
+let db_r = -1
+let p_r = -1
+let pb_f = -1
+let i_avg = 1
+* the measures' own report lines go to a scratch log; a failure still prints on stdout
+meas tran e_r when v(p1e)=$&vhalf rise=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran eb_f when v(p1eb)=$&vhalf fall=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran d_r when v(p1d)=$&vhalf rise=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran db_f when v(p1db)=$&vhalf fall=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran p_f when v(p2)=$&vhalf fall=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran pb_r when v(p2b)=$&vhalf rise=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran e_f when v(p1e)=$&vhalf fall=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran eb_r when v(p1eb)=$&vhalf rise=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran d_f when v(p1d)=$&vhalf fall=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran db_r when v(p1db)=$&vhalf rise=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran p_r when v(p2)=$&vhalf rise=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran pb_f when v(p2b)=$&vhalf fall=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran i_avg avg i(vsup) from=$&w3a to=$&w3b >> clkdrv_meas.log
+
+* 10-90 % edges of the six outputs, window 2 (one rise and one fall each across w1 and w2)
+let ed_n = 0
+let ed_max = 0
+foreach node p1e p1eb p1d p1db p2 p2b
+  let e10 = -1
+  let e90 = -1
+  meas tran e10 when v($node)=$&v10 cross=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+  meas tran e90 when v($node)=$&v90 cross=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+  if e10 > 0 & e90 > 0
+    let ed_n = ed_n + 1
+    let ed_max = max2(ed_max, abs(e90 - e10))
+  end
+  let e10 = -1
+  let e90 = -1
+  meas tran e10 when v($node)=$&v10 cross=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+  meas tran e90 when v($node)=$&v90 cross=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+  if e10 > 0 & e90 > 0
+    let ed_n = ed_n + 1
+    let ed_max = max2(ed_max, abs(e90 - e10))
+  end
+end
+
+let ok_e = e_r gt 0 & eb_f gt 0 & e_f gt 0 & eb_r gt 0
+let ok_d = d_r gt 0 & db_f gt 0 & d_f gt 0 & db_r gt 0
+let ok_p = p_r gt 0 & pb_f gt 0 & p_f gt 0 & pb_r gt 0
+
+if ok_e & ok_d
+  let s3off = max2(e_f, eb_r)
+  let s1off = min2(d_f, db_r)
+  let margin = (s1off - s3off) * 1e9
+  echo "margin_s3_s1_ns = $&margin"
+else
+  echo "clkdrv bench: margin_s3_s1_ns not printed, a phase-1 crossing was not found"
+end
+
+if ok_e & ok_d & ok_p
+  let p1off = max2(max2(e_f, eb_r), max2(d_f, db_r))
+  let p2on = min2(p_r, pb_f)
+  let p2off = max2(p_f, pb_r)
+  let p1on = min2(min2(e_r, eb_f), min2(d_r, db_f))
+  let nonov = min2(p2on - p1off, p1on - p2off) * 1e9
+  echo "nonoverlap_ns = $&nonov"
+  let sk = max2(max2(abs(e_r - eb_f), abs(e_f - eb_r)), max2(abs(d_r - db_f), abs(d_f - db_r)))
+  let sk = max2(sk, max2(abs(p_r - pb_f), abs(p_f - pb_r))) * 1e9
+  echo "skew_ns = $&sk"
+else
+  echo "clkdrv bench: nonoverlap_ns and skew_ns not printed, a crossing was not found"
+end
+
+if ed_n = 12
+  let edge = ed_max * 1e9
+  echo "edge_ns = $&edge"
+else
+  echo "clkdrv bench: edge_ns not printed, an output edge was not found"
+end
+
+if i_avg < 0
+  let idd = -i_avg * 1e6
+  echo "idd_ua = $&idd"
+else
+  echo "clkdrv bench: idd_ua not printed, the supply current was not measured"
+end
+.endc
+
+.end

@@ -1,0 +1,257 @@
+# measure.tcl - command line for the benches' post scripts.
+#
+#   tclsh meas/measure.tcl SUBCOMMAND RAWFILE options...
+#
+# Reads the last transient plot of an ngspice ASCII raw file and prints each
+# figure as a line "name = number" on stdout, exit status 0. On any failure it
+# prints "measure: failed: <reason>" on stderr, prints no figure at all, and
+# exits 1. Times are in seconds, voltages in volts; V is a vector name as
+# ngspice writes it, e.g. v(voutp) (matched without regard to case).
+#
+#   settle RAW --outp V --outn V --clock V --vdd X --phase START:END:SIGN
+#          [--phase ...] [--step 1.0] [--tol 1e-3] [--name settle_ns]
+#       Per phase (in the order given): the edge is the first rising crossing
+#       of the clock through vdd/2 in [START, END]; settle::settle_ns of
+#       outp - outn over [edge, END] for a step of SIGN*step; one line
+#       "settle_ns = X" per phase.
+#   err RAW --inp V --inn V --outp V --outn V --p1 V --p2 V --vdd X --from T
+#          --count N [--gain 2] [--name err_mv] [--before 0.5e-9]
+#       For each falling edge of p2 (through vdd/2) at or after T: outp - outn
+#       read 'before' seconds ahead of that edge, inp - inn at the last falling
+#       edge of p1 before it. Exactly N p2 edges must exist. Prints
+#       "err_mv = max |vout - gain*vin|" in mV.
+#   gain RAW  (options as err, --name defaults to gain_err_pct)
+#       Prints "gain_err_pct = |slope/gain - 1|*100" of a least-squares fit of
+#       the N pairs.
+#   doublet RAW --out V [--outn V] --clock V --vdd X --phase START:END:SIGN
+#          --from T1 --to T2 [--step 1.0]
+#       The edge as for settle; T1, T2 are absolute times with
+#       edge <= T1 < T2 <= END. Prints "tail_pct = P" (slow tail extrapolated
+#       to the edge, percent of the step) and "tail_tau_ns = TAU".
+
+set measure_dir [file dirname [file normalize [info script]]]
+foreach f {raw wave settle gain doublet clock} {
+    source [file join $measure_dir $f.tcl]
+}
+
+namespace eval measure {
+    # per subcommand: option -> default ("" = required; "*" = repeatable, required)
+    variable spec
+    set spec(settle) {
+        --outp "" --outn "" --clock "" --vdd "" --phase * --step 1.0 --tol 1e-3
+        --name settle_ns
+    }
+    set spec(err) {
+        --inp "" --inn "" --outp "" --outn "" --p1 "" --p2 "" --vdd "" --from ""
+        --count "" --gain 2 --name err_mv --before 0.5e-9
+    }
+    set spec(gain) {
+        --inp "" --inn "" --outp "" --outn "" --p1 "" --p2 "" --vdd "" --from ""
+        --count "" --gain 2 --name gain_err_pct --before 0.5e-9
+    }
+    set spec(doublet) {
+        --out "" --outn - --clock "" --vdd "" --phase "" --from "" --to ""
+        --step 1.0
+    }
+    # options whose value must be a number
+    variable numeric {--vdd --step --tol --from --to --gain --before}
+}
+
+# measure::Options sub args -- parse "--opt value" pairs against spec(sub);
+# returns a dict option -> value (a list of values for repeatable options).
+proc measure::Options {sub args} {
+    variable spec
+    variable numeric
+    set opts [dict create]
+    set given [dict create]
+    foreach {o d} $spec($sub) {
+        if {$d eq "*"} { dict set opts $o {} } elseif {$d ne ""} { dict set opts $o $d }
+    }
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {o val} $args {
+        if {![dict exists $spec($sub) $o]} {
+            error "unknown option \"$o\" for $sub (known: [join [dict keys $spec($sub)] { }])"
+        }
+        if {[dict get $spec($sub) $o] eq "*"} {
+            dict lappend opts $o $val
+        } else {
+            if {[dict exists $given $o]} { error "option $o given twice" }
+            dict set opts $o $val
+        }
+        dict set given $o 1
+        if {$o in $numeric && ![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $val]} {
+            error "option $o needs a number, got \"$val\""
+        }
+    }
+    foreach {o d} $spec($sub) {
+        if {($d eq "" || $d eq "*") && ![dict exists $given $o]} {
+            error "missing option $o for $sub"
+        }
+    }
+    if {[dict exists $opts --name] && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $opts --name]]} {
+        error "--name must be an identifier, got \"[dict get $opts --name]\""
+    }
+    if {[dict exists $opts --count]} {
+        set c [dict get $opts --count]
+        if {![regexp {^[0-9]+$} $c] || $c < 1} {
+            error "--count needs a positive integer, got \"$c\""
+        }
+    }
+    return $opts
+}
+
+# measure::Phase s -- parse START:END:SIGN; returns {start end sign(+1|-1)}.
+proc measure::Phase {s} {
+    set parts [split $s :]
+    if {[llength $parts] != 3} {
+        error "--phase must be START:END:SIGN, got \"$s\""
+    }
+    lassign $parts a b sg
+    foreach x [list $a $b] {
+        if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $x]} {
+            error "--phase \"$s\": \"$x\" is not a number"
+        }
+    }
+    switch -- $sg {
+        + - +1 - 1 { set sign 1 }
+        - - -1 { set sign -1 }
+        default { error "--phase \"$s\": SIGN must be + or -, got \"$sg\"" }
+    }
+    if {$b <= $a} { error "--phase \"$s\": END is not after START" }
+    return [list $a $b $sign]
+}
+
+# measure::Edge t clk level start end -- first rising crossing in [start, end].
+proc measure::Edge {t clk level start end} {
+    foreach e [wave::cross $t $clk $level rise $start] {
+        if {$e <= $end} { return $e }
+        break
+    }
+    error "no rising clock edge through $level V in \[$start, $end\]"
+}
+
+# measure::Transient raw -- the last transient plot and its time vector.
+proc measure::Transient {path} {
+    set plot [raw::plot [raw::read $path] Transient*]
+    set t [raw::vec $plot time]
+    wave::check $t $t
+    return [list $plot $t]
+}
+
+proc measure::Settle {path opts} {
+    lassign [Transient $path] plot t
+    set v [wave::diff [raw::vec $plot [dict get $opts --outp]] \
+               [raw::vec $plot [dict get $opts --outn]]]
+    set clk [raw::vec $plot [dict get $opts --clock]]
+    set level [expr {[dict get $opts --vdd] / 2.0}]
+    set out {}
+    foreach ph [dict get $opts --phase] {
+        lassign [Phase $ph] start end sign
+        set edge [Edge $t $clk $level $start $end]
+        set s [settle::settle_ns $t $v $edge $end \
+                   [expr {$sign * [dict get $opts --step]}] [dict get $opts --tol]]
+        lappend out [dict get $opts --name] $s
+    }
+    return $out
+}
+
+# measure::Pairs path opts -- the N (vin, vout) pairs of err and gain.
+proc measure::Pairs {path opts} {
+    lassign [Transient $path] plot t
+    set vin [wave::diff [raw::vec $plot [dict get $opts --inp]] \
+                 [raw::vec $plot [dict get $opts --inn]]]
+    set vout [wave::diff [raw::vec $plot [dict get $opts --outp]] \
+                  [raw::vec $plot [dict get $opts --outn]]]
+    set p1 [raw::vec $plot [dict get $opts --p1]]
+    set p2 [raw::vec $plot [dict get $opts --p2]]
+    set level [expr {[dict get $opts --vdd] / 2.0}]
+    set from [dict get $opts --from]
+    set count [dict get $opts --count]
+    set ends [wave::cross $t $p2 $level fall $from]
+    if {[llength $ends] != $count} {
+        error "[llength $ends] falling edges of [dict get $opts --p2] after $from s,\
+            expected exactly $count"
+    }
+    set p1falls [clock::edges $t $p1 $level fall]
+    set before [dict get $opts --before]
+    set xs {}
+    set ys {}
+    foreach te $ends {
+        set tp {}
+        foreach e $p1falls { if {$e < $te} { set tp $e } else break }
+        if {$tp eq ""} {
+            error "no falling edge of [dict get $opts --p1] before the p2 edge at $te s"
+        }
+        lappend xs [wave::at $t $vin $tp]
+        lappend ys [wave::at $t $vout [expr {$te - $before}]]
+    }
+    return [list $xs $ys]
+}
+
+proc measure::Err {path opts} {
+    lassign [Pairs $path $opts] xs ys
+    set e [gain::worst_err_mv $xs $ys [dict get $opts --gain] [dict get $opts --count]]
+    return [list [dict get $opts --name] $e]
+}
+
+proc measure::Gain {path opts} {
+    lassign [Pairs $path $opts] xs ys
+    return [list [dict get $opts --name] [gain::err_pct $xs $ys [dict get $opts --gain]]]
+}
+
+proc measure::Doublet {path opts} {
+    lassign [Transient $path] plot t
+    set v [raw::vec $plot [dict get $opts --out]]
+    if {[dict get $opts --outn] ne "-"} {
+        set v [wave::diff $v [raw::vec $plot [dict get $opts --outn]]]
+    }
+    set clk [raw::vec $plot [dict get $opts --clock]]
+    lassign [Phase [dict get $opts --phase]] start end sign
+    set edge [Edge $t $clk [expr {[dict get $opts --vdd] / 2.0}] $start $end]
+    set t1 [dict get $opts --from]
+    set t2 [dict get $opts --to]
+    if {$t1 < $edge || $t2 <= $t1 || $t2 > $end} {
+        error "doublet window \[$t1, $t2\] must satisfy edge ($edge) <= from < to <= END ($end)"
+    }
+    set r [doublet::tail_pct $t $v $edge $t1 $t2 [expr {$sign * [dict get $opts --step]}]]
+    return [list tail_pct [dict get $r pct] tail_tau_ns [expr {[dict get $r tau] * 1e9}]]
+}
+
+proc measure::main {argv} {
+    variable spec
+    if {[llength $argv] < 2} {
+        error "usage: tclsh measure.tcl settle|err|gain|doublet RAWFILE options..."
+    }
+    set argv [lassign $argv sub path]
+    if {![info exists spec($sub)]} {
+        error "unknown subcommand \"$sub\" (settle, err, gain, doublet)"
+    }
+    set opts [Options $sub {*}$argv]
+    switch -- $sub {
+        settle  { set figs [Settle $path $opts] }
+        err     { set figs [Err $path $opts] }
+        gain    { set figs [Gain $path $opts] }
+        doublet { set figs [Doublet $path $opts] }
+    }
+    # every figure is measured before any is printed
+    set lines {}
+    foreach {name value} $figs {
+        if {![string is double -strict $value] || $value != $value
+                || abs($value) == Inf} {
+            error "$name is not a finite number: \"$value\""
+        }
+        lappend lines [format "%s = %.9g" $name $value]
+    }
+    if {[llength $lines] == 0} { error "nothing measured" }
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {measure::main $argv} msg]} {
+        puts stderr "measure: failed: $msg"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,99 @@
+* ncff_ota: fully differential no-capacitor feedforward (NCFF) OTA.
+*
+* Two paths summed at the outputs, no Miller capacitor anywhere:
+*   high-gain path: telescopic NMOS pair (cascoded both sides) -> o1p/o1n,
+*                   loaded by the grounded capacitance C1, then a PMOS common-source
+*                   stage with NMOS current-source loads;
+*   feedforward:    a pseudo-differential NMOS pair with its drains on the outputs.
+* The left-half-plane zero z ~ (gm1/C1)(gm2/gmf) is placed near the output pole
+* p2 = 1/(R2 C_Leff) (Thandri and Silva-Martinez, JSSC 2003, section II).
+*
+* Sign: outp - outn = +A (inp - inn) through both paths.
+*   inp up -> M1 pulls o1p down -> M8 (PMOS CS) sources more into outp: outp up.
+*   inn couples to gfn (level shift), gfn drives M12 whose drain is outp:
+*   inn up -> M12 sinks more from outp: outp down.
+*
+* Ports:
+*   inp inn    OTA inputs (stage top plates; xp drives inn, xn drives inp)
+*   outp outn  outputs
+*   cmc1       first-stage load gates (from sc_cmfb #1, senses o1p/o1n)
+*   cmc2       output NMOS load gates (from sc_cmfb #2, senses outp/outn)
+*   o1p o1n    first-stage outputs (brought out for sc_cmfb #1)
+*   gfp gfn    feedforward gates (brought out for the held-amplify benches' DC fixture;
+*              gfn drives the device on outp and follows inn)
+*   p1 p1b     sampling phase (early) and its complement: o1 reset S6 and the
+*              refresh of the feedforward level-shift capacitors to vff
+*   vbn        NMOS mirror gate (unit nfet w=2 l=0.5 carries 20 uA)
+*   vbc        first-stage NMOS cascode gate
+*   vbp        first-stage PMOS cascode gate
+*   vff        feedforward gate bias (unit nfet w=5 l=0.15 carries 20 uA)
+*   vdd vss    supplies
+*
+* Currents per side at tt (bias unit 20 uA): first stage 50 uA, PMOS common
+* source 300 uA (set by o1 common mode = vcm1 from a replica), feedforward
+* 200 uA (set by vff), NMOS output load 100 uA (the difference, via cmc2).
+* Wire capacitances below are estimates (marked), to be replaced by extraction.
+
+.subckt ncff_ota inp inn outp outn cmc1 cmc2 o1p o1n gfp gfn p1 p1b vbn vbc vbp vff vdd vss
+
+* ---- first stage: telescopic, NMOS pair ----
+* tail: 5 units of the bias mirror (100 uA); L=0.5 as the mirror for ratio accuracy
+xm5  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair: 50 uA each at about 2 uA/um, moderate inversion for gm/Id ~ 17;
+* W*L = 9 um^2 keeps the pair's offset sigma near 1.7 mV; Cgs ~ 50 fF of Cin
+xm1  s1p inp tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm2  s1n inn tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* NMOS cascodes: L=0.25 for intrinsic gain ~35 so the pull-down side reaches MOhm
+xm3  o1p vbc s1p vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm4  o1n vbc s1n vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* PMOS cascodes: L=0.25 (a longer pfet's threshold rises above 1 V and eats headroom)
+xm6c o1p vbp d6p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm7c o1n vbp d6n vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* PMOS loads on cmc1: L=0.5 for ro, 50 uA at ~2 uA/um so cmc1 stays above 0.25 V at ss, 1.62 V
+xm6  d6p cmc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm7  d6n cmc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* C1: grounded (to vdd) first-stage capacitance, 2.5 pF MIM per side; with the
+* common-source gate it sets z = (gm1/C1)(gm2/gmf) and filters first-stage noise
+xc1p o1p vdd sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xc1n o1n vdd sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* S6: o1p-o1n reset in the sampling phase, so every amplify phase starts from one state
+xs6  o1p o1n p1 p1b vdd vss tgate wn=4 wp=4
+
+* ---- second stage: PMOS common source, NMOS loads ----
+* 300 uA at 2 uA/um and L=0.15: lowest Vsg (o1 near vdd-0.8 V) for cascode headroom
+xm8  outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xm9  outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* NMOS loads on cmc2: 100 uA, L=0.3 for ro; Vdsat ~0.15 V leaves 0.3 V output swing room
+xm10 outp cmc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm11 outn cmc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---- feedforward pair: pseudo-differential, level-shifted gates ----
+* 200 uA each from vff (10 units of w=5 l=0.15): gmf ~3 mS sets the unity-gain
+* frequency gmf/C_Leff; sources on vss so the drains stay saturated down to 0.3 V
+xm12 outp gfn vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm13 outn gfp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* level-shift capacitors: inputs (about 1.0 V) to the feedforward gates (about vff);
+* 0.5 pF against ~0.1 pF of gate load keeps about 80 % of the input swing
+xcln inn gfn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xclp inp gfp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* refresh of the level shift to vff in the sampling phase
+xsfn gfn vff p1 p1b vdd vss tgate wn=2 wp=1
+xsfp gfp vff p1 p1b vdd vss tgate wn=2 wp=1
+* Cgd neutralisation: M12's gate-drain overlap bridges gfn (inn) and outp, in
+* parallel with Cf. An off dummy of half M12's width with drain and source both on
+* the opposite output puts two overlaps (= M12's Cgd) from gfn to outn. Its gate
+* (<= 0.75 V) stays below threshold over the output swing 0.3-1.3 V.
+xmnn outn gfn outn vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmnp outp gfp outp vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* ---- estimated wire loads (estimate, until extraction) ----
+cw1 o1p vss 5f
+cw2 o1n vss 5f
+cw3 outp vss 20f
+cw4 outn vss 20f
+cw5 inp vss 5f
+cw6 inn vss 5f
+cw7 gfn vss 3f
+cw8 gfp vss 3f
+cw9 tail vss 3f
+.ends ncff_ota

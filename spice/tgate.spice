@@ -1,0 +1,38 @@
+* tgate: CMOS transmission gate, one subcircuit for every switch position.
+*
+* Ports:
+*   a b      the two switched terminals (symmetric)
+*   en       NMOS gate: high (vdd) closes the switch
+*   enb      PMOS gate: the complement of en, low (vss) closes the switch
+*   vdd vss  PMOS and NMOS bodies
+* Parameters: wn, wp = NMOS and PMOS widths in um (L = 0.15 um both, the kit minimum,
+* for the least Ron per unit of gate charge). The defaults are the minimum width 0.42.
+*
+* Sizes are chosen per position from benches/tgate_ron.sp at ss_cold (ss, 0 C, 1.62 V),
+* where both devices lack overdrive near 0.85-0.95 V (design-review DR-10); the bench
+* holds the widths as .param w_<pos>n / w_<pos>p for the stage to reuse. Where a position
+* needs only one device, the other keeps the minimum width 0.42 (a width of 0 is not
+* possible in SPICE). Positions (per side), from that bench at ss_cold:
+*   S1   input to bottom plate, 0.55-1.05 V   wn=100 wp=100  crosses the dead band: widest allowed
+*   S2   Cs bottom plate to vcm, 0.8 V        wn=100 wp=0.42 NMOS-only; widest allowed
+*   S3   top plate to vcmi, 0.95-1.1 V        wn=0.42 wp=60  PMOS-only; kept moderate, its
+*                                                          diffusion adds to the OTA input capacitance
+*   S4   Cf bottom plate to output, 0.3-1.3 V wn=8 wp=36     meets the ends 0.3 V / 1.3 V
+*   S5   output short, 0.8 V                  wn=60 wp=0.42  NMOS-only
+*   S6   first-stage output short, 0.6-1.0 V  wn=100 wp=100  crosses the dead band: widest allowed
+*   CMFB reference switches, 0.3-1.0 V        wn=0.42 wp=0.42 minimum, for the least charge on 50-100 fF
+*   feedforward refresh to vff, 0.6-0.75 V    wn=8 wp=0.42   NMOS-only
+* The wire capacitances are estimates, to be replaced by extraction once drawn.
+
+.subckt tgate a b en enb vdd vss wn=0.42 wp=0.42
+* NMOS: carries the lower part of the passed range (below about 0.85 V at ss_cold);
+* width wn per position, as listed above
+xmn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* PMOS: carries the upper part of the passed range (above about 0.95 V at ss_cold);
+* width wp per position, as listed above
+xmp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* estimate: wiring of each terminal, a few um of metal
+ca a vss 2f
+* estimate: wiring of each terminal, a few um of metal
+cb b vss 2f
+.ends tgate
