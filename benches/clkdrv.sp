@@ -13,7 +13,9 @@ clkdrv bench: S3-off to S1-off margin, phase non-overlap, true/complement skew, 
 *                    phase-1 on edges minus the later of p2 falling / p2b rising (> 0)
 *   skew_ns          the largest |t50(x) - t50(xb)| over the three pairs, both edges
 *   edge_ns          the slowest 10-90 % output edge of the six outputs
-*   idd_ua           mean current from the supply over the last period
+*   idd_ua           mean current from the supply over the last period, printed only when
+*                    all six outputs made both full-swing edges (as for edge_ns): a dead
+*                    output draws less and would otherwise pass a current limit
 * Edges are taken in the second period and at the start of the third, after the start-up
 * edges of the first.
 
@@ -34,7 +36,8 @@ vper tper 0 {1/fclk}
 
 xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
 
-* switch gate loads per output (estimates from the switch sizes, with their wiring)
+* switch gate loads per output (estimates from the switch sizes; the cell holds its own
+* estimate of the lines to them)
 * p1e/p1eb: S3, S5, S6, CMFB and feedforward refresh switches
 cp1e p1e 0 250f
 cp1eb p1eb 0 250f
@@ -150,11 +153,11 @@ else
   echo "clkdrv bench: edge_ns not printed, an output edge was not found"
 end
 
-if i_avg < 0
+if i_avg < 0 & ed_n = 12
   let idd = -i_avg * 1e6
   echo "idd_ua = $&idd"
 else
-  echo "clkdrv bench: idd_ua not printed, the supply current was not measured"
+  echo "clkdrv bench: idd_ua not printed, the supply current was not measured or an output did not switch"
 end
 .endc
 

@@ -81,8 +81,12 @@ proc measure::Options {sub args} {
             dict set opts $o $val
         }
         dict set given $o 1
-        if {$o in $numeric && ![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $val]} {
-            error "option $o needs a number, got \"$val\""
+        if {$o in $numeric} {
+            if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $val]} {
+                error "option $o needs a number, got \"$val\""
+            }
+            # read as decimal: expr would take a leading-zero integer (010) as octal
+            dict set opts $o [scan $val %g]
         }
     }
     foreach {o d} $spec($sub) {
@@ -95,9 +99,11 @@ proc measure::Options {sub args} {
     }
     if {[dict exists $opts --count]} {
         set c [dict get $opts --count]
-        if {![regexp {^[0-9]+$} $c] || $c < 1} {
+        if {![regexp {^[0-9]+$} $c] || [scan $c %d] < 1} {
             error "--count needs a positive integer, got \"$c\""
         }
+        # decimal, as for the numeric options (012 is twelve, not octal ten)
+        dict set opts --count [scan $c %d]
     }
     return $opts
 }
@@ -114,6 +120,8 @@ proc measure::Phase {s} {
             error "--phase \"$s\": \"$x\" is not a number"
         }
     }
+    set a [scan $a %g]
+    set b [scan $b %g]
     switch -- $sg {
         + - +1 - 1 { set sign 1 }
         - - -1 { set sign -1 }

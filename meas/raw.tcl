@@ -8,7 +8,8 @@
 #                         lines of one value; complex values are "re,im".
 # Several plots may follow one another in one file (op, then tran, ...).
 # Anything else (an unknown or missing header line, a short or garbled Values
-# section, a binary file) is a Tcl error naming the file and line.
+# section, a last line without its line end, a binary file) is a Tcl error
+# naming the file and line.
 
 namespace eval raw {
     namespace export read plot vec
@@ -54,6 +55,11 @@ proc raw::read {path} {
     fconfigure $f -translation auto
     set text [::read $f]
     close $f
+    # ngspice ends every line; a file cut while written may end inside a number
+    # that still reads as one ("1.25e-03" cut to "1.25")
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        Fail $path 0 "truncated: the last line has no line end"
+    }
     set lines [split $text \n]
     set n [llength $lines]
     set i 0

@@ -1,38 +1,115 @@
+* clkdrv: clock driver of the stage, from the two non-overlapping clocks to the switch gates.
+*
+* Ports:
+*   phi1 phi2  the two non-overlapping clocks, 0 -> vdd (10 MHz: 48 ns phases, 2 ns gaps)
+*   p1e  p1eb  early phase 1 and its complement: the top-plate switch S3, and S5, S6, the CMFB
+*              and feedforward refresh switches (about 250 fF of gate each)
+*   p1d  p1db  delayed phase 1 and its complement: the input switches S1 (about 200 fF each)
+*   p2   p2b   phase 2 and its complement: S2, S4 and the CMFB switches (about 350 fF each)
+*   vdd vss    supplies
+*
+* Three paths: phi1 -> p1e/p1eb, phi1 -> (delay) -> p1d/p1db, phi2 -> p2/p2b. Each path
+* ends in a matched pair: the true output through two inverters, the complement through an
+* always-on transmission gate (standing in for the first inverter's delay) and one inverter,
+* so that each switch's NMOS and PMOS gates swing together. Bottom-plate sampling: p1e must
+* fall before p1d, so that S3 is open before S1 starts to open.
+*
+* Timing targets (benches/clkdrv.sp, 50 % points, every corner):
+*   p1e/p1eb off to p1d/p1db off (margin_s3_s1_ns)   >= 0.3 ns, and short (about 1-2 ns):
+*                                                    the delay comes out of the 48 ns phase
+*   non-overlap of phase 1 (all four) and phase 2   > 0.5 ns
+*   true/complement skew                             <= 0.3 ns
+*   10-90 % output edge on the 350 fF loads          <= 1.5 ns
+* Widths are in um, L = 0.15 um (the kit minimum) except in the delay stage.
+* PMOS/NMOS width ratio 2.4-2.5 in every stage but the delay stage, for about equal rise
+* and fall.
+* Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
+* The output wire capacitances are estimates, to be replaced by extraction once drawn.
+
 .subckt clkdrv phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss
+
+* ---- phase 1 input buffer: phi1 -> en1 -> en2 (en2 = phi1, sharpened) ----
+* input inverter, small: the only load on the phi1 line
 xea1n en1 phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xea1p en1 phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x2 taper; en2 feeds the p1e pair (et inverter, ec passgate, final gates) and the delay stage
 xea2n en2 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xea2p en2 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* ---- phase 2 input buffer: phi2 -> qn1 -> qn2 (qn2 = phi2), same sizes as phase 1 ----
+* input inverter, small: the only load on the phi2 line
 xqa1n qn1 phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqa1p qn1 phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x2 taper, drives the p2 pair (qt inverter, qc passgate, final gates)
 xqa2n qn2 qn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqa2p qn2 qn1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* ---- p1e pair ----
+* true side: inverter en2 -> et, sized to drive the 10.5 um final gates (fan-out about 4)
 xemn et en2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xemp et en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* complement side: always-on passgate en2 -> ec, same widths as xem so that its resistance
+* and diffusion load give about the inverter's delay (true/complement skew)
 xegn ec vdd en2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xegp ec vss en2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* final inverters on p1e and p1eb: 250 fF of switch gates each, edge about 0.5 ns at ss_hot
 xeftn p1e et vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xeftp p1e et vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xefcn p1eb ec vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xefcp p1eb ec vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* ---- p2 pair ----
+* true side: inverter qn2 -> qt, drives the 12 um final gates (fan-out about 4)
 xqmn qt qn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqmp qt qn2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* complement side: always-on passgate qn2 -> qc, same widths as xqm, matching its delay
 xqgn qc vdd qn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqgp qc vss qn2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* final inverters on p2 and p2b: the largest loads, 350 fF each, so the widest drivers;
+* slowest edge of the cell, about 0.65 ns at ss_hot (limit 1.5 ns)
 xqftn p2 qt vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xqftp p2 qt vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
 xqfcn p2b qc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xqfcp p2b qc vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xdl0n dl0 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl0p dl0 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl1n dl1 dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl1p dl1 dl0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- p1d delay: en2 -> dl0 (starved) -> dl1 (dl1 = en2, delayed) ----
+* starved inverter, the delay of p1d behind p1e: long L = 1.3 at minimum width. The fall of
+* p1d (the edge that matters for S3 before S1) is the weak PMOS charging dl0; the rise, by
+* the NMOS, comes sooner. L = 1.3 gives about 0.7 ns at ff_cold (margin >= 0.3 ns) and
+* about 1.7 ns at ss_hot, leaving > 0.5 ns of the 2.5 ns input gap as non-overlap to p2.
+* Only dl0 is starved: the slow node then drives nothing but the small dl1 gate.
+xdl0n dl0 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl0p dl0 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* normal inverter, same as xea2: restores a sharp edge on dl1 before the split into the p1d
+* pair, since a slow edge through the passgate and through the inverter arrives at
+* different times (skew)
+xdl1n dl1 dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl1p dl1 dl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* ---- p1d pair ----
+* true side: inverter dl1 -> dt, drives the 8.5 um final gates
 xdmn dt dl1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdmp dt dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* complement side: always-on passgate dl1 -> dc, same widths as xdm, matching its delay
 xdgn dc vdd dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdgp dc vss dl1 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* final inverters on p1d and p1db: the smallest loads, 200 fF each
 xdftn p1d dt vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdftp p1d dt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdfcn p1db dc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdfcp p1db dc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---- output lines ----
+* estimate: the line from each final inverter to its row of switches, 15 fF each
+cwp1e p1e vss 15f
+* estimate: as for p1e
+cwp1eb p1eb vss 15f
+* estimate: as for p1e
+cwp1d p1d vss 15f
+* estimate: as for p1e
+cwp1db p1db vss 15f
+* estimate: as for p1e
+cwp2 p2 vss 15f
+* estimate: as for p1e
+cwp2b p2b vss 15f
 .ends clkdrv

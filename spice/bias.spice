@@ -1,0 +1,91 @@
+* bias: cascoded mirror bias network of the stage, fed by the bench current iref.
+*
+* iref (20 uA, into the iref port) flows down a stacked pair of NMOS diodes: the lower
+* one gives vbn (the unit current gate), the upper one vbc (the cascode gate, also the
+* OTA's first-stage cascode). Every other leg is a cascoded NMOS mirror leg (gate vbn,
+* cascode vbc) or a PMOS mirror leg (gate vbpm, cascode vbpc) of 20 uA into a replica
+* diode. No leg feeds back on the reference, so the network has one operating point and
+* needs no start-up circuit.
+*
+* Ports:
+*   iref    bench reference current in (20 uA)
+*   vbn     NMOS unit gate: nfet w=2 l=0.5 carries 20 uA (OTA tail)
+*   vbc     NMOS cascode gate (OTA first-stage cascodes, the mirror cascodes here)
+*   vbp     OTA first-stage PMOS cascode gate: self-cascode replica of the PMOS load
+*           and its cascode, holding the load's Vsd near 0.3 V
+*   vcmi    top-plate (OTA input) common mode, about 1.0 V, above the switch dead band
+*   vcm1    first-stage output common-mode reference: the PMOS common-source gate
+*           voltage for 300 uA (replica, ratio 15)
+*   vbref1  first-stage load gate for 50 uA (replica of the PMOS load, ratio 2.5)
+*   vbref2  output NMOS load gate for 100 uA (replica, ratio 5)
+*   vff     feedforward gate bias for 200 uA (replica, ratio 10)
+*   vdd vss supplies
+* Wire capacitances are estimates, to be replaced by extraction once drawn.
+
+.subckt bias iref vbn vbc vbp vcmi vcm1 vbref1 vbref2 vff vdd vss
+
+* ---- reference ----
+* the unit diode: w=2 l=0.5 at 20 uA (10 uA/um, moderate inversion; L=0.5 for matching
+* and for the output resistance of the mirrors); iref enters here
+xmr1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* decoupling of the reference gate against the 1 MOhm beside the bench source and the
+* clock kick of the tail (MIM, 0.5 pF, about 16x16 um)
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* the metal-1 strap from the iref pin to the reference diode (kit metal resistor, w=1 l=2 um)
+rref iref vbn sky130_fd_pr__res_generic_m1 w=1 l=2
+* ---- NMOS mirror legs, 20 uA each: unit bottom on vbn, cascode on vbc ----
+* leg A feeds the PMOS mirror diode (vbpm). It is the one leg without a cascode: vbc
+* comes from a PMOS leg, so a cascode here would close a loop with a zero-current state
+xna1 vbpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* leg B sinks the vcm1 replica: pfet w=10 l=0.15 at 20 uA = common source (w=150) / 15
+xnb1 nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb2 vcm1 vbc nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb  vcm1 vcm1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* leg C sinks the first-stage load replica: pfet w=9.6 l=0.5 at 20 uA = load (w=24, 50 uA) / 2.5
+xnc1 nc1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc2 vbref1 vbc nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc  vbref1 vbref1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.78 as=2.78 pd=19.78 ps=19.78
+* leg D sinks the vbp self-cascode replica: the lower pfet stands for the load (same
+* L, gate on vbp so it runs in triode); the upper diode for the cascode at the
+* cascode's current density (w=24 l=0.25 at 50 uA -> w=9.6 at 20 uA). The lower
+* pfet's width sets its Vsd, and so the load's, to about 0.3 V
+xnd1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd2 vbp vbc nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xpd2 vbp vbp pd1 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.78 as=2.78 pd=19.78 ps=19.78
+
+* ---- PMOS mirror: diode on vbpm, 20 uA, legs cascoded by a long-L diode pair ----
+* mirror unit pfet w=8 l=1 (2.5 uA/um, long for matching); cascode w=8 l=0.5
+xpm1 pm1 vbpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpm2 vbpm vbpm pm1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* leg E: vcmi diode, nfet w=1 l=1 at 20 uA gives about 1.0 V (0.98-1.07 V over corners)
+xpe1 pe1 vbpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpe2 vcmi vbpm pe1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xne  vcmi vcmi vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vcmi charges the top plates every sampling phase: 2 pF MIM holds it (kick < 1 mV CM)
+xcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* leg F: vbref2, output NMOS load replica w=4 l=0.3 at 20 uA = load (w=20, 100 uA) / 5
+xpf1 pf1 vbpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpf2 vbref2 vbpm pf1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnf  vbref2 vbref2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* leg G: vff, feedforward replica w=5 l=0.15 at 20 uA = feedforward device (w=50, 200 uA) / 10
+xpg1 pg1 vbpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpg2 vff vbpm pg1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xng  vff vff vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* leg H: vbc, nfet diode w=0.5 l=1 at 20 uA, 1.15-1.32 V over corners: the OTA's
+* first-stage cascode sources sit 0.5 V up, above the pair's saturation voltage
+xph1 ph1 vbpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xph2 vbc vbpm ph1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnh  vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* vff refreshes the level-shift capacitors each sampling phase: 1 pF MIM holds it
+xcff vff vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* ---- estimated wire loads (estimate, until extraction) ----
+cw1 vbn vss 10f
+cw2 vbc vss 10f
+cw3 vbp vss 10f
+cw4 vcm1 vss 10f
+cw5 vbref1 vss 10f
+cw6 vbref2 vss 10f
+.ends bias

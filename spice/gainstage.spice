@@ -1,0 +1,77 @@
+* gainstage: mikffgainstage, the fully differential switched-capacitor gain-of-two stage.
+*
+* Flip-around stage (architecture.md section 1). Cs = Cf = 0.75 pF per side.
+*   p1 (sample, bench phi1): S1 tracks the input onto the bottom plates of Cs and Cf,
+*     S3 holds the top plates at vcmi and opens first (p1e leads p1d: bottom-plate
+*     sampling), S5 shorts the outputs and S6 (inside the OTA) the first-stage outputs,
+*     so every amplify phase starts from one zero state.
+*   p2 (amplify, bench phi2): S4 puts Cf's bottom plate on its output, S2 Cs's on vcm;
+*     the top plates float at the OTA inputs.
+* The p-side top plate xp drives the OTA's inverting input inn, so Cf from voutp to xp
+* closes negative feedback; voutp - voutn = 2 (vinp - vinn) at the end of p2.
+*
+* Ports:
+*   vinp vinn    differential input (common mode vcm)
+*   voutp voutn  outputs (each loaded by the next stage, {cload} on the bench)
+*   vcm          output common mode and Cs bottom-plate level in p2 (0.8 V)
+*   iref         bias current in (20 uA)
+*   phi1 phi2    non-overlapping bench clocks (sample, amplify)
+*   vdd vss      supplies
+*
+* Switch sizes (tgate wn/wp in um, L = 0.15) come from benches/tgate_ron.sp at ss_cold,
+* 1.62 V, where both devices lack overdrive near 0.85-0.95 V (DR-10).
+* Wire capacitances are estimates, to be replaced by extraction once drawn.
+
+.subckt gainstage vinp vinn voutp voutn vcm iref phi1 phi2 vdd vss
+
+* ---- clocks and bias ----
+xclk phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss clkdrv
+xbias iref vbn vbc vbp vcmi vcm1 vbref1 vbref2 vff vdd vss bias
+
+* ---- capacitor array ----
+xcap xp xn bsp bfp bsn bfn caparray
+
+* ---- S1 (p1d): input to the bottom plates; passes vcm +- 0.25 V = 0.55-1.05 V, across
+* the dead band: NMOS and PMOS both 60 um, about 4 kOhm at ss_cold, tau 3 ns on 0.75 pF
+xs1sp vinp bsp p1d p1db vdd vss tgate wn=60 wp=60
+xs1fp vinp bfp p1d p1db vdd vss tgate wn=60 wp=60
+xs1sn vinn bsn p1d p1db vdd vss tgate wn=60 wp=60
+xs1fn vinn bfn p1d p1db vdd vss tgate wn=60 wp=60
+* ---- S2 (p2): Cs bottom plate to vcm (0.8 V); NMOS 60 um (about 0.7 kOhm at ss_cold),
+* the PMOS at minimum, it adds nothing at 0.8 V
+xs2p bsp vcm p2 p2b vdd vss tgate wn=60 wp=0.42
+xs2n bsn vcm p2 p2b vdd vss tgate wn=60 wp=0.42
+* ---- S3 (p1e): top plates to vcmi (about 1.0 V, above the dead band): PMOS 60 um;
+* no wider, its diffusion adds to the OTA input capacitance
+xs3p xp vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
+xs3n xn vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
+* ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 so that
+* the mid-range (0.8 V, where each step starts) stays near 1 kOhm at ss_cold
+xs4p bfp voutp p2 p2b vdd vss tgate wn=40 wp=40
+xs4n bfn voutn p2 p2b vdd vss tgate wn=40 wp=40
+* ---- S5 (p1d): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold)
+xs5 voutp voutn p1d p1db vdd vss tgate wn=60 wp=0.42
+
+* ---- OTA: xp on the inverting input inn, xn on inp (DR-1) ----
+* its p1 input resets o1 (S6) and refreshes the feedforward level shift; it takes p1e,
+* so both end when the top plates are released
+xota xn xp voutp voutn cmc1 cmc2 o1p o1n gfp gfn p1e p1eb vbn vbc vbp vff vdd vss ncff_ota
+
+* ---- common-mode feedback: Cr on the sensed pair in p1d, refreshed in p2 ----
+* #1 first stage: o1 common mode to vcm1 (the common-source gate for 300 uA)
+xcm1 o1p o1n cmc1 vcm1 vbref1 p1d p1db p2 p2b vdd vss sc_cmfb
+* #2 output: common mode to vcm
+xcm2 voutp voutn cmc2 vcm vbref2 p1d p1db p2 p2b vdd vss sc_cmfb
+
+* ---- estimated wire loads (estimate, until extraction) ----
+* the long clock lines from the driver to the switches, 20 um of metal each
+cw1 p1d vss 10f
+cw2 p1db vss 10f
+cw3 p2 vss 10f
+cw4 p2b vss 10f
+cw5 p1e vss 5f
+cw6 p1eb vss 5f
+* top plate to OTA input, a short metal-4 run
+cw7 xp vss 3f
+cw8 xn vss 3f
+.ends gainstage
