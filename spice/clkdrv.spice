@@ -52,7 +52,7 @@ xemp et en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.
 * and diffusion load give about the inverter's delay (true/complement skew)
 xegn ec vdd en2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xegp ec vss en2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* final inverters on p1e and p1eb: 250 fF of switch gates each, edge about 0.5 ns at ss_hot
+* final inverters on p1e and p1eb: 250 fF of switch gates each, edge about 0.6 ns at ss_cold
 xeftn p1e et vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xeftp p1e et vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xefcn p1eb ec vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -66,7 +66,7 @@ xqmp qt qn2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.
 xqgn qc vdd qn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xqgp qc vss qn2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * final inverters on p2 and p2b: the largest loads, 350 fF each, so the widest drivers;
-* slowest edge of the cell, about 0.65 ns at ss_hot (limit 1.5 ns)
+* slowest edge of the cell, about 0.7 ns at ss_cold (limit 1.5 ns)
 xqftn p2 qt vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xqftp p2 qt vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
 xqfcn p2b qc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -76,7 +76,8 @@ xqfcp p2b qc vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=1
 * starved inverter, the delay of p1d behind p1e: long L = 1.3 at minimum width. The fall of
 * p1d (the edge that matters for S3 before S1) is the weak PMOS charging dl0; the rise, by
 * the NMOS, comes sooner. L = 1.3 gives about 0.7 ns at ff_cold (margin >= 0.3 ns) and
-* about 1.7 ns at ss_hot, leaving > 0.5 ns of the 2.5 ns input gap as non-overlap to p2.
+* about 1.7 ns at ss_hot, leaving > 0.5 ns of the 2.5 ns input gap (50 % points)
+* as non-overlap to p2.
 * Only dl0 is starved: the slow node then drives nothing but the small dl1 gate.
 xdl0n dl0 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdl0p dl0 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

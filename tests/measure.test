@@ -85,7 +85,7 @@ test measure-1.11 {settle, a ngspice-45 raw file: 27.63 ns} -body {
 
 test measure-1.12 {settle, no rising clock edge in the phase} -body {
     measure settle [case steps.raw] --outp v(posp) --outn v(posn) {*}$clk --phase 12e-9:60e-9:+
-} -result {1 {} {measure: failed: no rising clock edge through 0.9 V in [1.2e-8, 6e-8]}}
+} -match glob -result {1 {} {measure: failed: no rising clock edge through 0.9 V in ?1.2e-*8, 6e-*8?}}
 
 # ---- err and gain ----
 
@@ -106,7 +106,7 @@ test measure-2.3 {gain: 2*(1 - 0.003) gives gain_err_pct = 0.3, for either offse
 
 test measure-2.4 {err: from a later time, fewer edges than --count fails} -body {
     measure err [case pairs.raw] {*}[lrange $pairs 0 end-1] 450e-9 --count 12
-} -result {1 {} {measure: failed: 8 falling edges of v(p2) after 4.5e-7 s, expected exactly 12}}
+} -match glob -result {1 {} {measure: failed: 8 falling edges of v(p2) after 4.5e-*7 s, expected exactly 12}}
 
 test measure-2.5 {gain: 13 asked, 12 edges: fails} -body {
     measure gain [case pairs.raw] {*}$pairs --count 13

@@ -16,23 +16,21 @@ test raw-1.2 {ngspice-45 file: values as simulated (RC of tau 4 ns)} -body {
     set t [raw::vec $p time]
     set b [raw::vec $p v(b)]
     # the input step is centred on 10 ns: 20 ns later v(b) = 1 - exp(-5)
-    list [lindex $t 0] [near [lindex $t end] 70e-9 1e-15] \
+    list [near [lindex $t 0] 0 0] [near [lindex $t end] 70e-9 1e-15] \
         [near [wave::at $t $b 30e-9] [expr {1 - exp(-5)}] 2e-3] \
-        [lsort -unique [raw::vec $p v(ref)]] [wave::check $t $b]
-} -result {0.000000000000000e+00 ok ok 0.000000000000000e+00 167}
+        [lmap x [lsort -unique -real [raw::vec $p v(ref)]] { expr {double($x)} }] \
+        [wave::check $t $b]
+} -result {ok ok ok 0.0 167}
 
 test raw-1.3 {generated file: every value in its place} -body {
     set p [lindex [raw::read [case tiny.raw]] 0]
-    list [raw::vec $p time] [raw::vec $p v(a)] [raw::vec $p v(b)]
-} -result [list \
-    {0.0000000000e+00 1.0000000000e-09 2.0000000000e-09 3.0000000000e-09 4.0000000000e-09} \
-    {0.0000000000e+00 2.0000000000e+00 4.0000000000e+00 6.0000000000e+00 8.0000000000e+00} \
-    {-1.0000000000e-03 -1.0000000000e-03 -1.0000000000e-03 -1.0000000000e-03 -1.0000000000e-03}]
+    lmap v {time v(a) v(b)} { lmap x [raw::vec $p $v] { format %g $x } }
+} -result {{0 1e-09 2e-09 3e-09 4e-09} {0 2 4 6 8} {-0.001 -0.001 -0.001 -0.001 -0.001}}
 
 test raw-1.4 {vector names match without regard to case} -body {
     set p [lindex [raw::read [case tiny.raw]] 0]
-    lindex [raw::vec $p V(A)] 4
-} -result 8.0000000000e+00
+    expr {double([lindex [raw::vec $p V(A)] 4])}
+} -result 8.0
 
 test raw-1.5 {several plots: all read, raw::plot takes the last matching one} -body {
     set plots [raw::read [case multiplot.raw]]
@@ -40,9 +38,9 @@ test raw-1.5 {several plots: all read, raw::plot takes the last matching one} -b
     foreach p $plots { lappend names [dict get $p name] }
     set tr [raw::plot $plots Transient*]
     set op [raw::plot $plots operating*]
-    list $names [llength [raw::vec $tr time]] [lindex [raw::vec $tr v(a)] end] \
-        [raw::vec $op v(b)]
-} -result {{{Operating Point} {Transient Analysis} {Transient Analysis}} 5 8.0000000000e+00 -5.0000000000e-01}
+    list $names [llength [raw::vec $tr time]] [expr {double([lindex [raw::vec $tr v(a)] end])}] \
+        [expr {double([raw::vec $op v(b)])}]
+} -result {{{Operating Point} {Transient Analysis} {Transient Analysis}} 5 8.0 -0.5}
 
 test raw-1.6 {no plot of that name} -body {
     raw::plot [raw::read [case tiny.raw]] AC*
