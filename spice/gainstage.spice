@@ -23,6 +23,21 @@
 * Wire capacitances are estimates, to be replaced by extraction once drawn.
 
 .subckt gainstage vinp vinn voutp voutn vcm iref phi1 phi2 vdd vss
+* the switched-capacitor network with its clocks, bias and CMFB, and the OTA: two
+* halves so that the held-amplify benches can break the loops between them
+xcore vinp vinn voutp voutn vcm iref phi1 phi2 vdd vss xp xn cmc1 cmc2 o1p o1n p1e p1eb
++ vbn vbc vbp vff gainstage_core
+* ---- OTA: xp on the inverting input inn, xn on inp (DR-1) ----
+* its p1 input resets o1 (S6) and refreshes the feedforward level shift; it takes p1e,
+* so both end when the top plates are released
+xota xn xp voutp voutn cmc1 cmc2 o1p o1n gfp gfn p1e p1eb vbn vbc vbp vff vdd vss ncff_ota
+.ends gainstage
+
+* gainstage_core: everything of the stage but the OTA. Ports as gainstage, then the
+* nets shared with the OTA: top plates xp xn, CMFB controls cmc1 cmc2, first-stage
+* outputs o1p o1n, the early sampling phase p1e p1eb, and the OTA's bias.
+.subckt gainstage_core vinp vinn voutp voutn vcm iref phi1 phi2 vdd vss xp xn cmc1 cmc2
++ o1p o1n p1e p1eb vbn vbc vbp vff
 
 * ---- clocks and bias ----
 xclk phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss clkdrv
@@ -52,11 +67,6 @@ xs4n bfn voutn p2 p2b vdd vss tgate wn=40 wp=40
 * ---- S5 (p1d): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold)
 xs5 voutp voutn p1d p1db vdd vss tgate wn=60 wp=0.42
 
-* ---- OTA: xp on the inverting input inn, xn on inp (DR-1) ----
-* its p1 input resets o1 (S6) and refreshes the feedforward level shift; it takes p1e,
-* so both end when the top plates are released
-xota xn xp voutp voutn cmc1 cmc2 o1p o1n gfp gfn p1e p1eb vbn vbc vbp vff vdd vss ncff_ota
-
 * ---- common-mode feedback: Cr on the sensed pair in p1d, refreshed in p2 ----
 * #1 first stage: o1 common mode to vcm1 (the common-source gate for 300 uA)
 xcm1 o1p o1n cmc1 vcm1 vbref1 p1d p1db p2 p2b vdd vss sc_cmfb
@@ -74,4 +84,4 @@ cw6 p1eb vss 5f
 * top plate to OTA input, a short metal-4 run
 cw7 xp vss 3f
 cw8 xn vss 3f
-.ends gainstage
+.ends gainstage_core
