@@ -3,8 +3,8 @@
 * Flip-around stage (architecture.md section 1). Cs = Cf = 0.75 pF per side.
 *   p1 (sample, bench phi1): S1 tracks the input onto the bottom plates of Cs and Cf,
 *     S3 holds the top plates at vcmi and opens first (p1e leads p1d: bottom-plate
-*     sampling), S5 shorts the outputs and S6 (inside the OTA) the first-stage outputs,
-*     so every amplify phase starts from one zero state.
+*     sampling), S5 shorts the outputs (until p2 begins) and S6 (inside the OTA) the
+*     first-stage outputs, so every amplify phase starts from one zero state.
 *   p2 (amplify, bench phi2): S4 puts Cf's bottom plate on its output, S2 Cs's on vcm;
 *     the top plates float at the OTA inputs.
 * The p-side top plate xp drives the OTA's inverting input inn, so Cf from voutp to xp
@@ -64,8 +64,11 @@ xs3n xn vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
 * the mid-range (0.8 V, where each step starts) stays near 1 kOhm at ss_cold
 xs4p bfp voutp p2 p2b vdd vss tgate wn=40 wp=40
 xs4n bfn voutn p2 p2b vdd vss tgate wn=40 wp=40
-* ---- S5 (p1d): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold)
-xs5 voutp voutn p1d p1db vdd vss tgate wn=60 wp=0.42
+* ---- S5 (not p2): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold). It is
+* held closed until the amplify phase begins (p2b, not p1d), so the outputs cannot run
+* open-loop in the non-overlap gap, when the top plates already float and the switches'
+* charge reaches the OTA inputs (seen as a 0.1 V kick at the amplify edge)
+xs5 voutp voutn p2b p2 vdd vss tgate wn=60 wp=0.42
 
 * ---- common-mode feedback: Cr on the sensed pair in p1d, refreshed in p2 ----
 * #1 first stage: o1 common mode to vcm1 (the common-source gate for 300 uA)

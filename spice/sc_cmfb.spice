@@ -17,11 +17,13 @@
 *   pb pbb   the phase in which Cr is refreshed (the amplify phase) and its complement
 *   vdd vss  supplies (switch bodies)
 * Parameters (um): wcc, wcr = side of the square MIM units for Cc and Cr.
-*   Defaults: Cc = 100 fF, Cr = 50 fF per side. Cr/(Cr+Cc) = 1/3 of the CM error is
-*   taken off each cycle; the amplify phase sees only 2 x Cc on the sensed pair.
+*   Defaults: Cc = 100 fF, Cr = 200 fF per side. With about 100 fF of load gates on
+*   ctl, each sampling phase takes some 55 % of the control error off, so the common
+*   mode settles within a few cycles of power-up (with Cr = 50 fF it took over ten);
+*   the amplify phase sees only 2 x Cc on the sensed pair.
 * Wire capacitances are estimates, to be replaced by extraction once drawn.
 
-.subckt sc_cmfb sp sn ctl vref vbref pa pab pb pbb vdd vss wcc=6.92 wcr=4.85
+.subckt sc_cmfb sp sn ctl vref vbref pa pab pb pbb vdd vss wcc=6.92 wcr=9.85
 * Cc: sensing capacitors, fixed between the sensed nodes and ctl
 xccp sp ctl sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
 xccn sn ctl sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
