@@ -21,13 +21,14 @@ tgate_ron: on-resistance of each switch position against the level it passes
 
 .include ../spice/tgate.spice
 
-* widths (um) per position, reused by the stage; reasons in spice/tgate.spice
-.param w_s1n=100  w_s1p=100
-.param w_s2n=100  w_s2p=0.42
-.param w_s3n=0.42 w_s3p=100
-.param w_s4n=8    w_s4p=36
+* widths (um) per position, as in spice/gainstage.spice and spice/ncff_ota.spice (S6, the
+* feedforward refresh) and spice/sc_cmfb.spice (CMFB); reasons beside each switch there
+.param w_s1n=60   w_s1p=60
+.param w_s2n=60   w_s2p=0.42
+.param w_s3n=0.42 w_s3p=60
+.param w_s4n=40   w_s4p=40
 .param w_s5n=60   w_s5p=0.42
-.param w_s6n=100  w_s6p=100
+.param w_s6n=80   w_s6p=80
 .param w_cmn=0.42 w_cmp=0.42
 .param w_ffn=8    w_ffp=0.42
 

@@ -16,7 +16,7 @@
 *   vcmi    top-plate (OTA input) common mode, about 1.0 V, above the switch dead band
 *   vcm1    first-stage output common-mode reference: the PMOS common-source gate
 *           voltage for 300 uA (replica, ratio 15)
-*   vbref1  first-stage load gate for 50 uA (replica of the PMOS load, ratio 2.5)
+*   vbref1  first-stage load gate for 50 uA (replica of the PMOS load and its cascode, ratio 2.5)
 *   vbref2  output NMOS load gate for 100 uA (replica, ratio 5)
 *   vff     feedforward gate bias for 200 uA (replica, ratio 10)
 *   vdd vss supplies
@@ -37,14 +37,19 @@ rref iref vbn sky130_fd_pr__res_generic_m1 w=1 l=2
 * leg A feeds the PMOS mirror diode (vbpm). It is the one leg without a cascode: vbc
 * comes from a PMOS leg, so a cascode here would close a loop with a zero-current state
 xna1 vbpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* leg B sinks the vcm1 replica: pfet w=10 l=0.15 at 20 uA = common source (w=150) / 15
+* leg B sinks the vcm1 replica: pfet w=16.67 l=0.2 at 20 uA = common source (w=250) / 15
 xnb1 nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb2 vcm1 vbc nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb  vcm1 vcm1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* leg C sinks the first-stage load replica: pfet w=9.6 l=0.5 at 20 uA = load (w=24, 50 uA) / 2.5
+xpb  vcm1 vcm1 vdd vdd sky130_fd_pr__pfet_01v8 w=16.67 l=0.2 ad=4.83 as=4.83 pd=33.92 ps=33.92
+* leg C sinks the first-stage load replica: pfet w=9.6 l=0.5 at 20 uA = load (w=24, 50 uA)
+* / 2.5, under a replica of its cascode (w=9.6 l=0.25 on vbp, the cascode's density), with
+* its gate on the cascode's drain: the replica load sits at the real load's Vsd (about
+* 0.3 V), not at its own Vsg, so vbref1 gives the load current the tail needs (a plain
+* diode replica left o1 25-35 mV low, and the common source 150 uA high)
 xnc1 nc1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc2 vbref1 vbc nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc  vbref1 vbref1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.78 as=2.78 pd=19.78 ps=19.78
+xpc  pc1 vbref1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xpcc vbref1 vbp pc1 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 * leg D sinks the vbp self-cascode replica: the lower pfet stands for the load (same
 * L, gate on vbp so it runs in triode); the upper diode for the cascode at the
 * cascode's current density (w=24 l=0.25 at 50 uA -> w=9.6 at 20 uA). The lower
@@ -52,7 +57,7 @@ xpc  vbref1 vbref1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.78 as=2.78 p
 xnd1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd2 vbp vbc nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-xpd2 vbp vbp pd1 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.78 as=2.78 pd=19.78 ps=19.78
+xpd2 vbp vbp pd1 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 
 * ---- PMOS mirror: diode on vbpm, 20 uA, legs cascoded by a long-L diode pair ----
 * mirror unit pfet w=8 l=1 (2.5 uA/um, long for matching); cascode w=8 l=0.5

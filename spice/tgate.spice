@@ -10,18 +10,17 @@
 *
 * Sizes are chosen per position from benches/tgate_ron.sp at ss_cold (ss, 0 C, 1.62 V),
 * where both devices lack overdrive near 0.85-0.95 V (design-review DR-10); the bench
-* holds the widths as .param w_<pos>n / w_<pos>p for the stage to reuse. Where a position
-* needs only one device, the other keeps the minimum width 0.42 (a width of 0 is not
-* possible in SPICE). Positions (per side), from that bench at ss_cold:
-*   S1   input to bottom plate, 0.55-1.05 V   wn=100 wp=100  crosses the dead band: widest allowed
-*   S2   Cs bottom plate to vcm, 0.8 V        wn=100 wp=0.42 NMOS-only; widest allowed
-*   S3   top plate to vcmi, 0.95-1.1 V        wn=0.42 wp=60  PMOS-only; kept moderate, its
-*                                                          diffusion adds to the OTA input capacitance
-*   S4   Cf bottom plate to output, 0.3-1.3 V wn=8 wp=36     meets the ends 0.3 V / 1.3 V
-*   S5   output short, 0.8 V                  wn=60 wp=0.42  NMOS-only
-*   S6   first-stage output short, 0.6-1.0 V  wn=100 wp=100  crosses the dead band: widest allowed
-*   CMFB reference switches, 0.3-1.0 V        wn=0.42 wp=0.42 minimum, for the least charge on 50-100 fF
-*   feedforward refresh to vff, 0.6-0.75 V    wn=8 wp=0.42   NMOS-only
+* repeats the widths of the stage. Where a position needs only one device, the other
+* keeps the minimum width 0.42 (a width of 0 is not possible in SPICE). Positions (per
+* side), with the reason beside each instance:
+*   S1   input to bottom plate, 0.55-1.05 V     wn=60 wp=60    spice/gainstage.spice
+*   S2   Cs bottom plate to vcm, 0.8 V          wn=60 wp=0.42  spice/gainstage.spice
+*   S3   top plate to vcmi, 0.95-1.1 V          wn=0.42 wp=60  spice/gainstage.spice
+*   S4   Cf bottom plate to output, 0.3-1.3 V   wn=40 wp=40    spice/gainstage.spice
+*   S5   output short, 0.8 V                    wn=60 wp=0.42  spice/gainstage.spice
+*   S6   first-stage output short, 0.6-1.0 V    wn=80 wp=80    spice/ncff_ota.spice
+*   CMFB reference switches, 0.3-1.0 V          wn=0.42 wp=0.42 spice/sc_cmfb.spice
+*   feedforward refresh to vff, 0.6-0.75 V      wn=8 wp=0.42   spice/ncff_ota.spice
 * The wire capacitances are estimates, to be replaced by extraction once drawn.
 
 .subckt tgate a b en enb vdd vss wn=0.42 wp=0.42
