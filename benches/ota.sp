@@ -11,12 +11,13 @@ ota bench: the NCFF OTA alone, amplify phase held, loaded as in the stage
 *
 * Figures (design-review DR-1, DR-6, DR-9, DR-11):
 *   a0_db, a0_sign    DC gain (10 Hz) and the sign of outp - outn against inp - inn
-*   ff_sign           sign of the feedforward path alone (first-stage outputs held at AC
-*                     ground by 1 F): both paths must add, +1 and +1
-*   af_db             feedforward gain, level shift included
+*   ff_sign           sign of the feedforward path against the two-stage path: +1 when it
+*                     adds (left-half-plane zero, phase at f_u above -180 degrees), -1
+*                     when it subtracts; both signs must be +1
 *   fp1_khz           first pole, -3 dB of the whole response
-*   fp2_mhz           output pole, -3 dB of the feedforward path alone (Af/(1 + s/p2))
-*   fz_mhz            the NCFF zero, z = p1 A0/Af (Thandri and Silva-Martinez, section II)
+*   fp2_mhz, fz_mhz   output pole p2 and NCFF zero z (Thandri and Silva-Martinez, section
+*                     II: H = A0 (1 + s/z)/((1 + s/p1)(1 + s/p2))), fitted to the whole
+*                     response between 20 p1 and f_u/2 (the fit is in the deck)
 *   z_over_p2         target 1.1-2 at every corner (architecture.md section 4)
 *   fu_mhz            unity-gain frequency of the whole response
 *   cl_root1_mhz, cl_root2_mhz   the closed-loop roots of b s^2 + (a + beta c) s +
@@ -65,9 +66,6 @@ vacp acp 0 dc 0 ac 0.5
 cacp acp inp 1
 vacn acn 0 dc 0 ac 0.5 180
 cacn acn inn 1
-* AC grounds of the first-stage outputs, switched in for the feedforward-only run
-cgo1p o1p 0 1e-18
-cgo1n o1n 0 1e-18
 
 .control
 set noaskquit
@@ -80,46 +78,58 @@ let adb = db(a)
 let are = real(a)
 set pa = $curplot
 meas ac a0 find adb at=10 > ota_meas.log
-meas ac a0re find are at=10 > ota_meas.log
 meas ac fu when adb=0 fall=1 > ota_meas.log
 let a3 = a0 - 3.0103
 meas ac fp1 when adb=a3 fall=1 > ota_meas.log
-* ---- feedforward path alone ----
-alter cgo1p c=1
-alter cgo1n c=1
-ac dec 20 10 10g
-let f = v(outp) - v(outn)
-let fdb = db(f)
-let fre = real(f)
-meas ac af find fdb at=10 > ota_meas.log
-meas ac afre find fre at=10 > ota_meas.log
-let f3 = af - 3.0103
-meas ac fp2 when fdb=f3 fall=1 > ota_meas.log
-alter cgo1p c=1e-18
-alter cgo1n c=1e-18
-* ---- figures ----
+* ---- p2 and z from the whole response (no circuit change, so no new operating point) ----
+* for w >> p1: H(jw) jw / (A0 p1) = (1 + jw/z)/(1 + jw/p2), so with g = |H w/(A0 p1)|^2,
+* u = 1/z^2, v = 1/p2^2: w^2 u - g w^2 v = g - 1, a straight least-squares fit in (u, v)
+* over 20 p1 to fu/2 (above p1, below the parasitic poles)
 let a0 = {$pa}.a0
 let fp1 = {$pa}.fp1
 let fu = {$pa}.fu
-let a0sign = 2*({$pa}.a0re gt 0) - 1
-let ffsign = 2*(afre gt 0) - 1
 let a0lin = exp(a0*ln(10)/20)
-let aflin = exp(af*ln(10)/20)
-let fz = fp1*a0lin/aflin
-let zp2 = fz/fp2
+let fr = real(frequency)
+let w = 2*pi*fr
+let gbw = a0lin*2*pi*fp1
+let g = (mag(a)*w/gbw)^2
+let m = (fr gt 20*fp1) * (fr lt fu/2)
+let w4 = w*w*w*w
+let s11 = mean(m*w4)
+let s12 = -mean(m*g*w4)
+let s22 = mean(m*g*g*w4)
+let r1 = mean(m*w*w*(g - 1))
+let r2 = -mean(m*g*w*w*(g - 1))
+let det = s11*s22 - s12*s12
+let uu = (r1*s22 - s12*r2)/det
+let vv = (s11*r2 - s12*r1)/det
+* the sign of the feedforward path: with it adding, the zero is in the left half plane
+* and the phase at f_u stays above -180 degrees; with it subtracting, below
+let aph = cph(a)*180/pi
+meas ac phu find aph when adb=0 fall=1 > ota_meas.log
+meas ac a0re find are at=10 > ota_meas.log
+let a0sign = 2*(a0re gt 0) - 1
+let ffsign = 2*(phu gt -180) - 1
 echo "a0_db = $&a0"
 echo "a0_sign = $&a0sign"
-echo "af_db = $&af"
 echo "ff_sign = $&ffsign"
 let fp1k = fp1/1e3
-let fp2m = fp2/1e6
-let fzm = fz/1e6
 let fum = fu/1e6
 echo "fp1_khz = $&fp1k"
-echo "fp2_mhz = $&fp2m"
-echo "fz_mhz = $&fzm"
-echo "z_over_p2 = $&zp2"
 echo "fu_mhz = $&fum"
+if (uu gt 0) and (vv gt 0)
+  let fz = 1/sqrt(uu)/(2*pi)
+  let fp2 = 1/sqrt(vv)/(2*pi)
+  let zp2 = fz/fp2
+  let fp2m = fp2/1e6
+  let fzm = fz/1e6
+  echo "fp2_mhz = $&fp2m"
+  echo "fz_mhz = $&fzm"
+  echo "z_over_p2 = $&zp2"
+else
+  echo "ota bench: the (z, p2) fit gave no positive solution; fz, fp2 and the roots not printed"
+  quit 1
+end
 let beta = 0.44
 let w1 = 2*pi*fp1
 let w2 = 2*pi*fp2

@@ -9,14 +9,14 @@
 *
 * Ports:
 *   iref    bench reference current in (20 uA)
-*   vbn     NMOS unit gate: nfet w=2 l=0.5 carries 20 uA (OTA tail)
+*   vbn     NMOS unit gate: nfet w=4 l=1 carries 20 uA (OTA tail)
 *   vbc     NMOS cascode gate (OTA first-stage cascodes, the mirror cascodes here)
 *   vbp     OTA first-stage PMOS cascode gate: self-cascode replica of the PMOS load
 *           and its cascode, holding the load's Vsd near 0.3 V
 *   vcmi    top-plate (OTA input) common mode, about 1.0 V, above the switch dead band
 *   vcm1    first-stage output common-mode reference: the PMOS common-source gate
 *           voltage for 300 uA (replica, ratio 15)
-*   vbref1  first-stage load gate for 50 uA (replica of the PMOS load and its cascode, ratio 2.5)
+*   vbref1  first-stage load gate for 50 uA (replica of the PMOS load and its cascode)
 *   vbref2  output NMOS load gate for 100 uA (replica, ratio 5)
 *   vff     feedforward gate bias for 200 uA (replica, ratio 10)
 *   vdd vss supplies
@@ -25,9 +25,9 @@
 .subckt bias iref vbn vbc vbp vcmi vcm1 vbref1 vbref2 vff vdd vss
 
 * ---- reference ----
-* the unit diode: w=2 l=0.5 at 20 uA (10 uA/um, moderate inversion; L=0.5 for matching
-* and for the output resistance of the mirrors); iref enters here
-xmr1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the unit diode: w=4 l=1 at 20 uA (5 uA/um, moderate inversion; 4 um^2 for matching,
+* L=1 for the output resistance of the mirrors); iref enters here
+xmr1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * decoupling of the reference gate against the 1 MOhm beside the bench source and the
 * clock kick of the tail (MIM, 0.5 pF, about 16x16 um)
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -36,25 +36,27 @@ rref iref vbn sky130_fd_pr__res_generic_m1 w=1 l=2
 * ---- NMOS mirror legs, 20 uA each: unit bottom on vbn, cascode on vbc ----
 * leg A feeds the PMOS mirror diode (vbpm). It is the one leg without a cascode: vbc
 * comes from a PMOS leg, so a cascode here would close a loop with a zero-current state
-xna1 vbpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* leg B sinks the vcm1 replica: pfet w=16.67 l=0.2 at 20 uA = common source (w=250) / 15
-xnb1 nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna1 vbpm vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* leg B sinks the vcm1 replica: pfet w=16.67 l=0.2 at 20 uA = common source (w=250, 15
+* fingers) / 15
+xnb1 nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb2 vcm1 vbc nb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb  vcm1 vcm1 vdd vdd sky130_fd_pr__pfet_01v8 w=16.67 l=0.2 ad=4.83 as=4.83 pd=33.92 ps=33.92
-* leg C sinks the first-stage load replica: pfet w=9.6 l=0.5 at 20 uA = load (w=24, 50 uA)
-* / 2.5, under a replica of its cascode (w=9.6 l=0.25 on vbp, the cascode's density), with
-* its gate on the cascode's drain: the replica load sits at the real load's Vsd (about
-* 0.3 V), not at its own Vsg, so vbref1 gives the load current the tail needs (a plain
-* diode replica left o1 25-35 mV low, and the common source 150 uA high)
-xnc1 nc1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc2 vbref1 vbc nc1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc  pc1 vbref1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-xpcc vbref1 vbp pc1 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+* leg C sinks the first-stage load replica at 40 uA (two units: more area against
+* mismatch, which the common source sees amplified): pfet w=19.2 nf=4 l=0.5 = the load
+* (w=24 nf=5, 50 uA) x 4/5, under a replica of its cascode (w=19.2 nf=4 l=0.25 on vbp),
+* with its gate on the cascode's drain: the replica load sits at the real load's Vsd
+* (about 0.3 V), not at its own Vsg, so vbref1 gives the load the current the tail needs
+* (a plain diode replica left o1 25-35 mV low, and the common source 150 uA high)
+xnc1 nc1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnc2 vbref1 vbc nc1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpc  pc1 vbref1 vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54
+xpcc vbref1 vbp pc1 vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.25 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54
 * leg D sinks the vbp self-cascode replica: the lower pfet stands for the load (same
 * L, gate on vbp so it runs in triode); the upper diode for the cascode at the
 * cascode's current density (w=24 l=0.25 at 50 uA -> w=9.6 at 20 uA). The lower
 * pfet's width sets its Vsd, and so the load's, to about 0.3 V
-xnd1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnd1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd2 vbp vbc nd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xpd2 vbp vbp pd1 vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
@@ -69,7 +71,8 @@ xpe2 vcmi vbpm pe1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 xne  vcmi vcmi vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vcmi charges the top plates every sampling phase: 2 pF MIM holds it (kick < 1 mV CM)
 xcmi vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-* leg F: vbref2, output NMOS load replica w=4 l=0.3 at 20 uA = load (w=20, 100 uA) / 5
+* leg F: vbref2, output NMOS load replica w=4 l=0.3 at 20 uA = load (w=20, 5 fingers,
+* 100 uA) / 5
 xpf1 pf1 vbpm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpf2 vbref2 vbpm pf1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnf  vbref2 vbref2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -23,7 +23,7 @@
 *              gfn drives the device on outp and follows inn)
 *   p1 p1b     sampling phase (early) and its complement: o1 reset S6 and the
 *              refresh of the feedforward level-shift capacitors to vff
-*   vbn        NMOS mirror gate (unit nfet w=2 l=0.5 carries 20 uA)
+*   vbn        NMOS mirror gate (unit nfet w=4 l=1 carries 20 uA)
 *   vbc        first-stage NMOS cascode gate
 *   vbp        first-stage PMOS cascode gate
 *   vff        feedforward gate bias (unit nfet w=5 l=0.15 carries 20 uA)
@@ -37,13 +37,14 @@
 .subckt ncff_ota inp inn outp outn cmc1 cmc2 o1p o1n gfp gfn p1 p1b vbn vbc vbp vff vdd vss
 
 * ---- first stage: telescopic, NMOS pair ----
-* tail: 5 units of the bias mirror (100 uA), each the unit's own w=2 l=0.5, so that the
-* ratio holds (one w=10 device drew 5.3 units: the narrow unit has another threshold)
-xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 5 units of the bias mirror (100 uA), each the unit's own w=4 l=1, so that the
+* ratio holds (one wide device drew 5.3 units: a narrow device has another threshold);
+* 4 um^2 a unit for matching with the bias
+xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair: 50 uA each at about 2 uA/um, moderate inversion for gm/Id ~ 17;
 * W*L = 9 um^2 keeps the pair's offset sigma near 1.7 mV; Cgs ~ 50 fF of Cin
 xm1  s1p inp tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -77,7 +78,10 @@ xs6  o1p o1n p1 p1b vdd vss tgate wn=80 wp=80
 xm8  outp o1p vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.2 nf=15 ad=38.667 as=38.667 pd=271.307 ps=271.307
 xm9  outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.2 nf=15 ad=38.667 as=38.667 pd=271.307 ps=271.307
 * NMOS loads on cmc2: 100 uA, L=0.3 for ro; Vdsat ~0.15 V leaves 0.3 V output swing room;
-* 5 fingers of 4 um, the width of their replica in bias (vbref2)
+* 5 fingers of 4 um, the width of their replica in bias (vbref2). An error in the
+* common source's current (o1 common mode times its gm, about 5 uA/mV) moves the output
+* common mode by the error over this device's gm; 200 uA here would halve that but
+* raise the output-node noise past the limit at 110 C (docs/failures.md)
 xm10 outp cmc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xm11 outn cmc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 

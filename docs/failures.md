@@ -1,0 +1,74 @@
+# Design failures met, with cause and fix
+
+Each entry: what was seen, why, what was changed. Figures are from schematic
+simulations (plain ngspice decks or `signoff sim`), at the corner named.
+
+## OTA and bias
+
+**Output common mode 130 mV above vcm at ff_cold and ff_hot; held-amplify benches refused
+their operating point.** The SC CMFB's steady state is ctl = vbref + (sensed CM - vref),
+so the sensed common mode is off by exactly the control offset the loads need; every
+current error in the output branch shows up there, divided by the load's gm. Three
+errors added up: (1) the common-source pfet at L = 0.15 um has an Early voltage of
+0.4-0.7 V, so its current followed vdd - vout away from its diode replica (742 uA for a
+300 uA design at ff_cold); (2) one wide device against a narrow replica is not the
+ratio of the widths in this kit (a 50 um feedforward device drew 1.4 times ten 5 um
+units; the 10 um tail drew 5.3 units of 2 um); (3) the first-stage load replica, a
+plain diode at its own Vsg, gave the load less current at its real Vsd of 0.3 V, so
+o1 sat 25-35 mV low and the common source ran 150 uA high. Fix: the common source at
+L = 0.2 um (Early voltage 2-3 V), wide (w = 250 um, 15 fingers); every ratioed device
+drawn as fingers of its replica's width (`nf`) or as separate unit instances (tail);
+the load replica put under a replica of its cascode, so it sits at the load's Vsd.
+Output CM now within 20 mV of vcm at all five corners (ota bench).
+
+**Diode-connected vbp left the PMOS loads 0.2 V of Vsd at ff_cold** (first cut, ideal
+fixtures). Fix: vbp from a self-cascode replica of load and cascode (bias leg D).
+
+**Output CM loop at ss_cold, first cut: the common-source current about equal to the
+feedforward current (284 uA each), no current left for the NMOS loads.** Same cause as
+the first entry (L = 0.15 um devices against their replicas). Same fix.
+
+**A mirror leg cascoded by vbc would have had a zero-current state.** vbc comes from a
+PMOS leg fed by the NMOS leg A; cascoding leg A with vbc closes a loop that can rest at
+zero current, and the specification wants no start-up circuit. Leg A has no cascode;
+nothing feeds back on the reference.
+
+## Stage
+
+**Settle bench refused the step at ss_cold (0.914 V) and at tt (1.117 V): a 0.1 V kick
+at the amplify edge.** The output short S5 opened with p1d, about 1 ns before p2; in
+that gap the top plates already float and the switches' charge reaches the OTA inputs,
+and the OTA runs open-loop. Fix: S5 is driven by p2b, closed until the amplify phase
+begins.
+
+**Output common mode still settling 10 cycles after power-up** (0.99 V falling to
+0.83 V over the stage bench). The CMFB refresh capacitor Cr = 50 fF moved about a
+quarter of the control error a cycle. Fix: Cr = 200 fF (Cc stays 100 fF).
+
+## Benches
+
+**Held-amplify operating point railed (outputs at the supply) with the DC fixtures of
+the plan** (1 TOhm across Cf, 0.1 TOhm top plate to vcmi, control nodes through 1 TOhm).
+The off switches' leakage and the simulator's gmin (1e-12 S) are of the same size as
+1 TOhm, so the fixtures did not hold the nodes. Fix: each fixture is the clocked
+steady-state law applied through a 1e12 H inductor (a short at DC, open above 1 Hz).
+
+**7 of 30 mismatch samples settled on a false operating point** (psrr bench, tt): a
+railed OTA, a top plate above vdd that drove S3's PMOS on and pulled vcmi to 2.1 V.
+Fix: the top-plate fixture's output term is clamped to +-0.1 V, far outside any
+working point (a few mV), so no such point exists.
+
+**Clock driver at ss: 0.66 ns true/complement skew and 0.09 ns non-overlap.** Two long-L
+minimum inverters in a row made the p1d edge slow, so the passgate path lagged the
+inverter path. Fix: one long-L inverter (L = 1.3 um), then a normal one.
+
+**Clock driver bench printed idd_ua with a dead output**, which draws less current and
+would pass a current limit. Fix: idd_ua is printed only when all six outputs made both
+full-swing edges.
+
+## Measurements
+
+**The raw reader accepted a file cut inside its last number** (-1.0000000000e-03 cut to
+-1.00000 read as -1 V). Fix: a last line without a line end is refused.
+
+**`--count 012` was read as octal (10).** Fix: numeric options are read as decimal.
