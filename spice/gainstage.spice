@@ -60,8 +60,9 @@ xs2n bsn vcm p2 p2b vdd vss tgate wn=60 wp=0.42
 * no wider, its diffusion adds to the OTA input capacitance
 xs3p xp vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
 xs3n xn vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
-* ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 so that
-* the mid-range (0.8 V, where each step starts) stays near 1 kOhm at ss_cold
+* ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 um, about
+* 0.2 kOhm at the ends but 6.3 kOhm in the dead band near 0.9 V at ss_cold (its row,
+* ron_s4_mid, is pending; settling there meets its limit)
 xs4p bfp voutp p2 p2b vdd vss tgate wn=40 wp=40
 xs4n bfn voutn p2 p2b vdd vss tgate wn=40 wp=40
 * ---- S5 (not p2): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold). It is

@@ -21,6 +21,16 @@ drawn as fingers of its replica's width (`nf`) or as separate unit instances (ta
 the load replica put under a replica of its cascode, so it sits at the load's Vsd.
 Output CM now within 20 mV of vcm at all five corners (ota bench).
 
+**One mismatch sample in 30 (psrr bench, tt, ss_hot, ss_cold) put the output common
+mode 110-160 mV low, and the held-amplify deck refused its operating point.** The o1
+common-mode error (the first-stage load replica's mismatch against the tail) times the
+common source's gm (about 5 uA/mV) took 70 uA off the common source; the NMOS load,
+at 100 uA, was left at 12 uA with little gm to pull the common mode back. Tried: the
+load at 200 uA and the common source at 400 uA, which held the common mode but raised
+the output-node noise to 425 uV at ff_hot (limit 400); taken back. Fix: the NMOS mirror
+unit grown from 2 to 4 um^2 (w=4 l=1) and the load replica run at two units (40 uA);
+all 150 psrr samples then hold their operating point.
+
 **Diode-connected vbp left the PMOS loads 0.2 V of Vsd at ff_cold** (first cut, ideal
 fixtures). Fix: vbp from a self-cascode replica of load and cascode (bias leg D).
 

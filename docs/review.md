@@ -13,7 +13,7 @@ corner of the lock unless a row says otherwise); block benches can be run alone 
 | DR-3 | feedforward Cgd in parallel with Cf | off dummies xmnn, xmnp in spice/ncff_ota.spice (two overlaps of half the device's width, drain and source on the opposite output); gain bench, row gain_error | run at every corner; the dummy's capacitance over the swing is not yet shown alone |
 | DR-4 | settle on a 0.5 V move | benches/settle.sp measures the 0 -> +1 V and 0 -> -1 V steps, one settle_ns each | run at every corner |
 | DR-5 | inconsistent start of the amplify phase | S6 in spice/ncff_ota.spice shorts o1p-o1n in p1; S5 holds the outputs until p2 | stage and settle benches; the model's zero state comes with the model (later, in the model work) |
-| DR-6 | doublet budget | benches/ota.sp prints fz_mhz, fp2_mhz, fu_mhz, z_over_p2 and the closed-loop roots (or wn and zeta); rows ota_zero_placement (1.1-2), ota_fp2 (>= 30 MHz), ota_fu (>= 150 MHz) | run at every corner; 1-2 pF load sweep later (sweep-load) |
+| DR-6 | doublet budget | benches/ota.sp prints fz_mhz, fp2_mhz, fu_mhz, z_over_p2 and the closed-loop roots (or wn and zeta); rows ota_zero_placement (1.1-2), ota_fp2 (>= 30 MHz), ota_fu (>= 150 MHz); p2 and z come from a least-squares fit written in the deck, which has no test case of its own yet | run at every corner; zero placement and f_p2 missed at ss (signoff/pending); 1-2 pF load sweep later (sweep-load) |
 | DR-7 | noise budget | benches/noise.sp: .noise of the held stage plus kT/C with the corner's MIM value and temperature, row noise | run at every corner; the top-plate parasitic is the plan's 0.2 pF bound, not measured |
 | DR-8 | worst noise corner, sf/fs clock skew | ff_hot is in the lock; `make corners-extra` (sf, fs, clock margin) | later, in the corners work (pending: corners-extra) |
 | DR-9 | A0 too low uncascoded | telescopic first stage in spice/ncff_ota.spice; a0_db from benches/ota.sp, gain_error row | run at every corner |
