@@ -20,6 +20,10 @@
 *   feedforward gates: to vff (their level-shift capacitors are refreshed to it in p1);
 *   CMFB control nodes: the charge-balance law of each sc_cmfb,
 *     ctl = vbref + mean(sp, sn) - vref.
+* Operating-point check (DR-2), run before the including deck's own control lines: the
+* differential output within 60 mV of zero (the fixture's DC noise gain of 2 on a few mV
+* of offset) and both common modes within 0.1 V of their references; otherwise no
+* figure is printed and ngspice exits 1.
 * Sources as in the clocked benches: supply through 0.5 Ohm (vsup, AC 0 unless altered),
 * iref 20 uA with 1 MOhm beside it, vcm through 50 Ohm, inputs at vcm through 100 Ohm.
 
@@ -63,3 +67,17 @@ bfx1 fx1 0 v=v(xcore.vbref1)+0.5*(v(o1p)+v(o1n))-v(xcore.vcm1)
 lfx1 fx1 cmc1 1e12
 bfx2 fx2 0 v=v(xcore.vbref2)+0.5*(v(voutp)+v(voutn))-v(vcm)
 lfx2 fx2 cmc2 1e12
+
+.control
+set noaskquit
+op
+let vod = v(voutp) - v(voutn)
+let ocm = 0.5*(v(voutp) + v(voutn)) - v(vcm)
+let o1cm = 0.5*(v(o1p) + v(o1n)) - v(xcore.vcm1)
+let opok = (abs(vod) lt 0.06) and (abs(ocm) lt 0.1) and (abs(o1cm) lt 0.1)
+echo "held-amplify bench: operating point vod = $&vod ocm-vcm = $&ocm o1cm-vcm1 = $&o1cm"
+if opok = 0
+  echo "held-amplify bench: operating point check failed (limits: |vod| below 60 mV, each common mode within 0.1 V of its reference); no figure printed"
+  quit 1
+end
+.endc

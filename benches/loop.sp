@@ -8,7 +8,7 @@ loop bench: loop gains of the stage held in the amplify phase (Tian's probe)
 *                at cmc2
 *   fu_diff_mhz, t0_diff_db  the differential loop's crossover and its gain at 1 kHz
 * The stage is held in p2 with the DC fixtures of DR-2 (benches/held_p2.inc); the deck
-* first checks the operating point and prints no figure if it is off.
+* first checks the operating point (held_p2.inc) and prints no figure if it is off.
 * Tian: two AC runs per loop, voltage then current injection at the probe; with
 * A = i(probe) and B = v(x) of the first, C and D of the second,
 * T = -1/(1 - 1/(2(AD - BC) + B + C)). For the differential loop the probes carry
@@ -19,17 +19,6 @@ loop bench: loop gains of the stage held in the amplify phase (Tian's probe)
 .include benches/held_p2.inc
 
 .control
-set noaskquit
-op
-let vod = v(voutp) - v(voutn)
-let ocm = 0.5*(v(voutp) + v(voutn)) - v(vcm)
-let o1cm = 0.5*(v(o1p) + v(o1n)) - v(xcore.vcm1)
-let opok = (abs(vod) lt 0.06) and (abs(ocm) lt 0.1) and (abs(o1cm) lt 0.1)
-echo "loop bench: operating point vod = $&vod ocm-vcm = $&ocm o1cm-vcm1 = $&o1cm"
-if opok = 0
-  echo "loop bench: operating point check failed (limits: |vod| below 60 mV, each common mode within 0.1 V of its reference); no figure printed"
-  quit 1
-end
 * ---- differential loop at the OTA inputs ----
 alter vprp acmag=0.5
 alter vprn acmag=0.5

@@ -11,7 +11,7 @@ noise bench: integrated differential output noise, sampling plus amplify phase (
 *              corner (its MIM value), Cp = 0.2 pF is the plan's bound on the top-plate
 *              parasitic plus OTA input (architecture.md section 1); T is the corner's.
 *   vn_uv      sqrt(vn_amp^2 + vn_ktc^2)
-* The deck first checks the operating point and prints no figure if it is off.
+* held_p2.inc first checks the operating point; no figure is printed if it is off.
 
 .include spice/gainstage.spice
 .include benches/held_p2.inc
@@ -25,17 +25,6 @@ xct2 ct 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xct3 ct 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .control
-set noaskquit
-op
-let vod = v(voutp) - v(voutn)
-let ocm = 0.5*(v(voutp) + v(voutn)) - v(vcm)
-let o1cm = 0.5*(v(o1p) + v(o1n)) - v(xcore.vcm1)
-let opok = (abs(vod) lt 0.06) and (abs(ocm) lt 0.1) and (abs(o1cm) lt 0.1)
-echo "noise bench: operating point vod = $&vod ocm-vcm = $&ocm o1cm-vcm1 = $&o1cm"
-if opok = 0
-  echo "noise bench: operating point check failed (limits: |vod| below 60 mV, each common mode within 0.1 V of its reference); no figure printed"
-  quit 1
-end
 let tkel = v(tk) + 273.15
 set pop = $curplot
 ac lin 1 1meg 1meg

@@ -9,7 +9,7 @@ corner of the lock unless a row says otherwise); block benches can be run alone 
 | id | finding (short) | answered by | state |
 |---|---|---|---|
 | DR-1 | feedback sign: xp must drive the OTA's inverting input | spice/gainstage.spice wires xp to inn, xn to inp; benches/ota.sp prints a0_sign and ff_sign, rows ota_a0_sign and ota_ff_sign (min +1); function_tt on the stage bench | run at every corner |
-| DR-2 | held-amplify benches without a DC path | benches/held_p2.inc: DC fixtures as steady-state laws through 1e12 H inductors (not the plan's 0.1-1 TOhm, which lose to leakage and gmin: docs/failures.md); loop, noise and psrr decks check the operating point (|vod| < 60 mV, both CMs within 0.1 V) and print no figure otherwise | run at every corner |
+| DR-2 | held-amplify benches without a DC path | benches/held_p2.inc: DC fixtures as steady-state laws through 1e12 H inductors (not the plan's 0.1-1 TOhm, which lose to leakage and gmin: docs/failures.md); held_p2.inc checks the operating point for the loop, noise and psrr decks (|vod| < 60 mV, both CMs within 0.1 V) and print no figure otherwise | run at every corner |
 | DR-3 | feedforward Cgd in parallel with Cf | off dummies xmnn, xmnp in spice/ncff_ota.spice (two overlaps of half the device's width, drain and source on the opposite output); gain bench, row gain_error | run at every corner; the dummy's capacitance over the swing is not yet shown alone |
 | DR-4 | settle on a 0.5 V move | benches/settle.sp measures the 0 -> +1 V and 0 -> -1 V steps, one settle_ns each | run at every corner |
 | DR-5 | inconsistent start of the amplify phase | S6 in spice/ncff_ota.spice shorts o1p-o1n in p1; S5 holds the outputs until p2 | stage and settle benches; the model's zero state comes with the model (later, in the model work) |
