@@ -9,6 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test test-meas signoff pending layout pex model sweep-load clean
 
+# the drawn cells of the core (layout/CELL.tcl, Magic in batch)
+LAYOUT_CELLS := ncff_ota sc_cmfb
+
 sim:
 	scripts/sim_stage.sh $(CORNER) $(TEMP) $(VDD)
 
@@ -26,8 +29,11 @@ pending:
 	@echo "== signoff/pending (figures not yet met, parts not yet built)"
 	@cat signoff/pending
 
+layout:
+	scripts/layout.sh $(LAYOUT_CELLS)
+
 # parts of the specification not built yet (listed in signoff/pending)
-layout pex model sweep-load:
+pex model sweep-load:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

@@ -29,7 +29,7 @@ tgate_ron: on-resistance of each switch position against the level it passes
 .param w_s4n=40   w_s4p=40
 .param w_s5n=60   w_s5p=0.42
 .param w_s6n=80   w_s6p=80
-.param w_cmn=0.42 w_cmp=0.42
+.param w_cmn=12   w_cmp=12
 .param w_ffn=8    w_ffp=0.42
 
 * supply through 0.5 ohm; every enable at vdd, every complement at vss

@@ -32,7 +32,7 @@
 * Currents per side at tt (bias unit 20 uA): first stage 50 uA, PMOS common
 * source 300 uA (set by o1 common mode = vcm1 from a replica), feedforward
 * 200 uA (set by vff), NMOS output load 100 uA (the difference, via cmc2).
-* Wire capacitances below are estimates (marked), to be replaced by extraction.
+* Drawn in layout/ncff_ota.tcl: its wiring comes from extraction, so no estimate here.
 
 .subckt ncff_ota inp inn outp outn cmc1 cmc2 o1p o1n gfp gfn p1 p1b vbn vbc vbp vff vdd vss
 
@@ -105,14 +105,4 @@ xsfp gfp vff p1 p1b vdd vss tgate wn=8 wp=0.42
 xmnn outn gfn outn vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmnp outp gfp outp vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
-* ---- estimated wire loads (estimate, until extraction) ----
-cw1 o1p vss 5f
-cw2 o1n vss 5f
-cw3 outp vss 20f
-cw4 outn vss 20f
-cw5 inp vss 5f
-cw6 inn vss 5f
-cw7 gfn vss 3f
-cw8 gfp vss 3f
-cw9 tail vss 3f
 .ends ncff_ota

@@ -16,31 +16,34 @@
 *            complement
 *   pb pbb   the phase in which Cr is refreshed (the amplify phase) and its complement
 *   vdd vss  supplies (switch bodies)
-* Parameters (um): wcc, wcr = side of the square MIM units for Cc and Cr.
-*   Defaults: Cc = 100 fF, Cr = 200 fF per side. With about 100 fF of load gates on
+* Capacitors: Cc = 100 fF (MIM 6.92 x 6.92 um), Cr = 200 fF (9.85 x 9.85 um) per side.
+*   With about 100 fF of load gates on
 *   ctl, each sampling phase takes some 55 % of the control error off, so the common
 *   mode settles within a few cycles of power-up (with Cr = 50 fF it took over ten);
 *   the amplify phase sees only 2 x Cc on the sensed pair.
-* Wire capacitances are estimates, to be replaced by extraction once drawn.
+* Drawn in layout/sc_cmfb.tcl: its wiring comes from extraction, so no estimate here.
 
-.subckt sc_cmfb sp sn ctl vref vbref pa pab pb pbb vdd vss wcc=6.92 wcr=9.85
+.subckt sc_cmfb sp sn ctl vref vbref pa pab pb pbb vdd vss
 * Cc: sensing capacitors, fixed between the sensed nodes and ctl
-xccp sp ctl sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
-xccn sn ctl sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc}
+xccp sp ctl sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xccn sn ctl sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * Cr: refreshed capacitors; top plate side "t", bottom side "b"
-xcrp trp brp sky130_fd_pr__cap_mim_m3_1 w={wcr} l={wcr}
-xcrn trn brn sky130_fd_pr__cap_mim_m3_1 w={wcr} l={wcr}
-* refresh switches (phase b): minimum tgates, the least charge on 50-100 fF; the
-* references are low-impedance, so Ron of tens of kOhm still settles in 48 ns
-xs1p trp vref  pb pbb vdd vss tgate wn=0.42 wp=0.42
-xs2p brp vbref pb pbb vdd vss tgate wn=0.42 wp=0.42
-xs1n trn vref  pb pbb vdd vss tgate wn=0.42 wp=0.42
-xs2n brn vbref pb pbb vdd vss tgate wn=0.42 wp=0.42
-* transfer switches (phase a): minimum tgates, same reason
-xs3p trp sp  pa pab vdd vss tgate wn=0.42 wp=0.42
-xs4p brp ctl pa pab vdd vss tgate wn=0.42 wp=0.42
-xs3n trn sn  pa pab vdd vss tgate wn=0.42 wp=0.42
-xs4n brn ctl pa pab vdd vss tgate wn=0.42 wp=0.42
-* ---- estimated wire loads (estimate, until extraction) ----
-cw1 ctl vss 5f
+xcrp trp brp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcrn trn brn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* Switches: every level they pass lies in 0.4-1.3 V over the corners (sensed o1 0.6-1.3 V,
+* outputs 0.8 V, vcm1 0.6-1.3 V, cmc1 0.4-1.0 V, cmc2 0.7-0.76 V), across the 1.62 V dead
+* band near 0.9 V, so each is a full tgate. 12/12 um: at most 21 kOhm over 0.4-1.3 V at
+* ss_cold, Ron Cr = 4.1 ns (row cmfb_ron_cr, 5 ns: ten time constants in the 48 ns
+* phase; minimum tgates were 0.94 MOhm, 10 % of the error a cycle). One size for all
+* eight: the cell is drawn once and used for both loops.
+* refresh switches (phase b): Cr onto its references
+xs1p trp vref  pb pbb vdd vss tgate wn=12 wp=12
+xs2p brp vbref pb pbb vdd vss tgate wn=12 wp=12
+xs1n trn vref  pb pbb vdd vss tgate wn=12 wp=12
+xs2n brn vbref pb pbb vdd vss tgate wn=12 wp=12
+* transfer switches (phase a): Cr onto the sensed node and the control node
+xs3p trp sp  pa pab vdd vss tgate wn=12 wp=12
+xs4p brp ctl pa pab vdd vss tgate wn=12 wp=12
+xs3n trn sn  pa pab vdd vss tgate wn=12 wp=12
+xs4n brn ctl pa pab vdd vss tgate wn=12 wp=12
 .ends sc_cmfb

@@ -19,9 +19,10 @@
 *   S4   Cf bottom plate to output, 0.3-1.3 V   wn=40 wp=40    spice/gainstage.spice
 *   S5   output short, 0.8 V                    wn=60 wp=0.42  spice/gainstage.spice
 *   S6   first-stage output short, 0.6-1.0 V    wn=80 wp=80    spice/ncff_ota.spice
-*   CMFB reference switches, 0.3-1.0 V          wn=0.42 wp=0.42 spice/sc_cmfb.spice
+*   CMFB switches, 0.4-1.3 V                    wn=12 wp=12    spice/sc_cmfb.spice
 *   feedforward refresh to vff, 0.6-0.75 V      wn=8 wp=0.42   spice/ncff_ota.spice
-* The wire capacitances are estimates, to be replaced by extraction once drawn.
+* No wire estimate inside: the drawn cells (ncff_ota, sc_cmfb) get theirs from extraction,
+* and the stage's switch wiring is estimated in spice/gainstage.spice.
 
 .subckt tgate a b en enb vdd vss wn=0.42 wp=0.42
 * NMOS: carries the lower part of the passed range (below about 0.85 V at ss_cold);
@@ -30,8 +31,4 @@ xmn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} p
 * PMOS: carries the upper part of the passed range (above about 0.95 V at ss_cold);
 * width wp per position, as listed above
 xmp a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* estimate: wiring of each terminal, a few um of metal
-ca a vss 2f
-* estimate: wiring of each terminal, a few um of metal
-cb b vss 2f
 .ends tgate
