@@ -20,6 +20,10 @@
 *   feedforward gates: to vff (their level-shift capacitors are refreshed to it in p1);
 *   CMFB control nodes: the charge-balance law of each sc_cmfb,
 *     ctl = vbref + mean(sp, sn) - vref.
+* Solver aid: every node has 1e15 Ohm to ground (.option rshunt; 1 fA at 1 V, far below
+* any current of the stage and with noise far below its devices'). Without it the DC
+* solve failed at ss_cold on one bias sizing, and gmin stepping alone found a false point
+* with o1 railed; with it the solve lands on the working point.
 * Operating-point check (DR-2), run before the including deck's own control lines: the
 * differential output within 60 mV of zero (the fixture's DC noise gain of 2 on a few mV
 * of offset) and both common modes within 0.1 V of their references; otherwise no
@@ -27,6 +31,7 @@
 * Sources as in the clocked benches: supply through 0.5 Ohm (vsup, AC 0 unless altered),
 * iref 20 uA with 1 MOhm beside it, vcm through 50 Ohm, inputs at vcm through 100 Ohm.
 
+.option rshunt=1e15
 vsup vsrc 0 dc {vdd} ac 0
 rsup vsrc vdd 0.5
 iref vdd iref 20u

@@ -8,12 +8,13 @@ tgate_ron: on-resistance of each switch position against the level it passes
 * Figures (ohm), each the worst Ron over the position's range:
 *   ron_s1_ohm      S1   input to bottom plate       0.55-1.05 V
 *   ron_s2_ohm      S2   Cs bottom plate to vcm      0.8 V
-*   ron_s3_ohm      S3   top plate to vcmi           0.95-1.1 V
+*   ron_s3_ohm      S3   top plate to vcmi           0.75-1.1 V (vcmi less the sampling kick)
 *   ron_s4_ohm      S4   Cf bottom plate to output   the ends, 0.3 V and 1.3 V
 *   ron_s4_mid_ohm  S4                               0.3-1.3 V, the whole swing
 *   ron_s5_ohm      S5   output short                0.79-0.81 V
 *   ron_s6_ohm      S6   first-stage output short    0.6-1.0 V
-*   ron_cmfb_ohm    CMFB reference switches          0.3-1.0 V
+*   ron_cmfb_ohm    CMFB switches                    0.4-1.3 V
+*   cmfb_ron_cr_ns  ron_cmfb_ohm times Cr (200 fF, spice/sc_cmfb.spice), in ns (LR-2)
 *   ron_ff_ohm      feedforward refresh to vff       0.6-0.75 V
 * A figure is printed only when the sweep ran over all 101 points from 0 to 1 and
 * every current has the sign of a conducting switch; otherwise the deck prints an
@@ -25,7 +26,7 @@ tgate_ron: on-resistance of each switch position against the level it passes
 * feedforward refresh) and spice/sc_cmfb.spice (CMFB); reasons beside each switch there
 .param w_s1n=60   w_s1p=60
 .param w_s2n=60   w_s2p=0.42
-.param w_s3n=0.42 w_s3p=60
+.param w_s3n=40   w_s3p=60
 .param w_s4n=40   w_s4p=40
 .param w_s5n=60   w_s5p=0.42
 .param w_s6n=80   w_s6p=80
@@ -48,7 +49,7 @@ bl2 a2 0 v = 0.8 + v(x)*0
 vm2 a2 b2 1m
 xs2 a2 b2 vdd 0 vdd 0 tgate wn={w_s2n} wp={w_s2p}
 * S3
-bl3 a3 0 v = 0.95 + v(x)*(1.1 - 0.95)
+bl3 a3 0 v = 0.75 + v(x)*(1.1 - 0.75)
 vm3 a3 b3 1m
 xs3 a3 b3 vdd 0 vdd 0 tgate wn={w_s3n} wp={w_s3p}
 * S4
@@ -64,7 +65,7 @@ bl6 a6 0 v = 0.6 + v(x)*(1.0 - 0.6)
 vm6 a6 b6 1m
 xs6 a6 b6 vdd 0 vdd 0 tgate wn={w_s6n} wp={w_s6p}
 * CMFB
-bl7 a7 0 v = 0.3 + v(x)*(1.0 - 0.3)
+bl7 a7 0 v = 0.4 + v(x)*(1.3 - 0.4)
 vm7 a7 b7 1m
 xs7 a7 b7 vdd 0 vdd 0 tgate wn={w_cmn} wp={w_cmp}
 * feedforward refresh
@@ -151,6 +152,8 @@ else
   if vecmin(r7) > 0
     let f = vecmax(r7)
     echo "ron_cmfb_ohm = $&f"
+    let tcr = f*200e-15*1e9
+    echo "cmfb_ron_cr_ns = $&tcr"
   else
     echo "ERROR tgate_ron: CMFB switch current of the wrong sign"
   end

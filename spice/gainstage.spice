@@ -56,10 +56,14 @@ xs1fn vinn bfn p1d p1db vdd vss tgate wn=60 wp=60
 * the PMOS at minimum, it adds nothing at 0.8 V
 xs2p bsp vcm p2 p2b vdd vss tgate wn=60 wp=0.42
 xs2n bsn vcm p2 p2b vdd vss tgate wn=60 wp=0.42
-* ---- S3 (p1e): top plates to vcmi (about 1.0 V, above the dead band): PMOS 60 um;
-* no wider, its diffusion adds to the OTA input capacitance
-xs3p xp vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
-xs3n xn vcmi p1e p1eb vdd vss tgate wn=0.42 wp=60
+* ---- S3 (p1e): top plates to vcmi (0.98-1.1 V): PMOS 60 um and NMOS 40 um. Each
+* sampling phase kicks the top plates by up to 0.25 V, down into the dead band where a
+* PMOS alone (first cut) is 40 kOhm at 0.75 V, sf 0 C: the residue at S3's opening was
+* 10-18 mV and err_mv 42 mV there (design-review LR-1). The NMOS carries the kicked-down
+* side (1 kOhm at 0.75 V), the PMOS the end near vcmi; residue now below 0.1 mV. No
+* wider: its diffusion adds to the OTA input capacitance
+xs3p xp vcmi p1e p1eb vdd vss tgate wn=40 wp=60
+xs3n xn vcmi p1e p1eb vdd vss tgate wn=40 wp=60
 * ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 um, about
 * 0.2 kOhm at the ends but 6.3 kOhm in the dead band near 0.9 V at ss_cold (its row,
 * ron_s4_mid, is pending; settling there meets its limit)

@@ -23,7 +23,7 @@
 *              gfn drives the device on outp and follows inn)
 *   p1 p1b     sampling phase (early) and its complement: o1 reset S6 and the
 *              refresh of the feedforward level-shift capacitors to vff
-*   vbn        NMOS mirror gate (unit nfet w=4 l=1 carries 20 uA)
+*   vbn        NMOS mirror gate (unit nfet w=8 l=1 carries 20 uA)
 *   vbc        first-stage NMOS cascode gate
 *   vbp        first-stage PMOS cascode gate
 *   vff        feedforward gate bias (unit nfet w=5 l=0.15 carries 20 uA)
@@ -37,14 +37,15 @@
 .subckt ncff_ota inp inn outp outn cmc1 cmc2 o1p o1n gfp gfn p1 p1b vbn vbc vbp vff vdd vss
 
 * ---- first stage: telescopic, NMOS pair ----
-* tail: 5 units of the bias mirror (100 uA), each the unit's own w=4 l=1, so that the
+* tail: 5 units of the bias mirror (100 uA), each the unit's own w=8 l=1, so that the
 * ratio holds (one wide device drew 5.3 units: a narrow device has another threshold);
-* 4 um^2 a unit for matching with the bias
-xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um^2 a unit for matching with the bias; Vdsat about 0.13 V leaves 0.13 V of margin
+* at 0 C, 1.62 V (design-review LR-6; at w=4 it was 0.16 V)
+xm5a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * input pair: 50 uA each at about 2 uA/um, moderate inversion for gm/Id ~ 17;
 * W*L = 9 um^2 keeps the pair's offset sigma near 1.7 mV; Cgs ~ 50 fF of Cin
 xm1  s1p inp tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.7 as=8.7 pd=60.58 ps=60.58

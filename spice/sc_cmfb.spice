@@ -46,4 +46,11 @@ xs3p trp sp  pa pab vdd vss tgate wn=12 wp=12
 xs4p brp ctl pa pab vdd vss tgate wn=12 wp=12
 xs3n trn sn  pa pab vdd vss tgate wn=12 wp=12
 xs4n brn ctl pa pab vdd vss tgate wn=12 wp=12
+* charge-injection dummies on ctl: when xs4p and xs4n open, their channel charge lands on
+* ctl (at cmc1 = 0.4 V, sf 0 C, it moved o1 by 110 mV in the next amplify phase). An NMOS
+* and a PMOS of both switches' width (2 x 12 um) with drain and source on ctl, driven by
+* the complementary phases, take it back: the o1 excursion fell to 15 mV (24 um: 12 um
+* left 48 mV)
+xdnc ctl pab ctl vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xdpc ctl pa ctl vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends sc_cmfb
