@@ -13,6 +13,12 @@ clkdrv bench: S3-off to S1-off margin, phase non-overlap, true/complement skew, 
 *                    phase-1 on edges minus the later of p2 falling / p2b rising (> 0)
 *   skew_ns          the largest |t50(x) - t50(xb)| over the three pairs, both edges
 *   edge_ns          the slowest 10-90 % output edge of the six outputs
+*   handoff_margin_ns  the next stage samples this stage's output: the earlier of p2
+*                    falling and p2b rising (S2, S4 open; S5 then closes) minus the later
+*                    of the next stage's p1e falling and p1eb rising (its top-plate switch
+*                    open), 50 % points; the next stage is a second clkdrv clocked from the
+*                    same bench edges in the other phase (its phi1 is phi2), loaded alike
+*                    (design-review LR-4; target >= 0.3 ns at every corner)
 *   idd_ua           mean current from the supply over the last period, printed only when
 *                    all six outputs made both full-swing edges (as for edge_ns): a dead
 *                    output draws less and would otherwise pass a current limit
@@ -35,6 +41,14 @@ rphi2 phi2s phi2 50
 vper tper 0 {1/fclk}
 
 xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
+* the next stage's clock driver: its sampling phase is this stage's amplify phase
+xnext phi2 phi1 n1e n1eb n1d n1db n2 n2b vdd 0 clkdrv
+cn1e n1e 0 250f
+cn1eb n1eb 0 250f
+cn1d n1d 0 200f
+cn1db n1db 0 200f
+cn2 n2 0 350f
+cn2b n2b 0 350f
 
 * switch gate loads per output (estimates from the switch sizes; the cell holds its own
 * estimate of the lines to them)
@@ -51,7 +65,7 @@ cp2b p2b 0 350f
 .tran 5p {3/fclk}
 
 .control
-save v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(vsrc) v(tper) i(vsup)
+save v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(n1e) v(n1eb) v(vsrc) v(tper) i(vsup)
 run
 define max2(a, b) ((a) + (b) + abs((a) - (b))) / 2
 define min2(a, b) ((a) + (b) - abs((a) - (b))) / 2
@@ -82,6 +96,8 @@ let db_r = -1
 let p_r = -1
 let pb_f = -1
 let i_avg = 1
+let n_f = -1
+let nb_r = -1
 * the measures' own report lines go to a scratch log; a failure still prints on stdout
 meas tran e_r when v(p1e)=$&vhalf rise=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
 meas tran eb_f when v(p1eb)=$&vhalf fall=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
@@ -95,6 +111,8 @@ meas tran d_f when v(p1d)=$&vhalf fall=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
 meas tran db_r when v(p1db)=$&vhalf rise=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
 meas tran p_r when v(p2)=$&vhalf rise=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
 meas tran pb_f when v(p2b)=$&vhalf fall=1 from=$&w2a to=$&w2b >> clkdrv_meas.log
+meas tran n_f when v(n1e)=$&vhalf fall=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
+meas tran nb_r when v(n1eb)=$&vhalf rise=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
 meas tran i_avg avg i(vsup) from=$&w3a to=$&w3b >> clkdrv_meas.log
 
 * 10-90 % edges of the six outputs, window 2 (one rise and one fall each across w1 and w2)
@@ -144,6 +162,13 @@ if ok_e & ok_d & ok_p
   echo "skew_ns = $&sk"
 else
   echo "clkdrv bench: nonoverlap_ns and skew_ns not printed, a crossing was not found"
+end
+
+if ok_p & n_f gt 0 & nb_r gt 0
+  let hand = (min2(p_f, pb_r) - max2(n_f, nb_r)) * 1e9
+  echo "handoff_margin_ns = $&hand"
+else
+  echo "clkdrv bench: handoff_margin_ns not printed, a crossing was not found"
 end
 
 if ed_n = 12

@@ -5,6 +5,7 @@
 * Sources (architecture.md section 5): supply through 0.5 Ohm, ramped from 0 in 100 ns;
 * input through 100 Ohm a side with 1 ns edges; clocks 0 -> vdd with 0.5 ns edges through
 * 50 Ohm, 48 % phases with 2 % gaps; iref 20 uA with 1 MOhm beside it; vcm through 50 Ohm.
+* Load: the next stage's sampler (benches/next_stage.inc).
 * Sample k is taken in period 5+k (the sampling phase from (5+k) tper, amplified in the
 * same period); from power-up to period 5 the input rests at zero.
 
@@ -40,7 +41,5 @@ rinp vips vinp 100
 rinn vins vinn 100
 
 xdut vinp vinn voutp voutn vcm iref phi1 phi2 vdd 0 gainstage
-* the next stage
-clp voutp 0 {cload}
-cln voutn 0 {cload}
+.include benches/next_stage.inc
 

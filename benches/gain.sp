@@ -1,8 +1,8 @@
 gain bench: gain error from the full-scale transfer slope, at nominal capacitor values
 *
 * Figure: gain_err_pct = |slope/2 - 1| * 100, slope of the least-squares line through
-* the 12 pairs (input at the phi1 falling edge, output 0.5 ns before the phi2 falling
-* edge) by meas/measure.tcl gain in the bench's post script. The MIM units are at the
+* the 12 pairs (input at the phi1 falling edge, output as held by the next stage's
+* sampler at its p1e falling edge, benches/next_stage.inc) by meas/measure.tcl gain in the bench's post script. The MIM units are at the
 * corner's nominal value (no mismatch sample).
 * Sources, clocks and the input sequence: benches/clocked.inc (architecture.md section 5).
 
@@ -18,6 +18,8 @@ gain bench: gain error from the full-scale transfer slope, at nominal capacitor 
 .control
 tran 0.1n $&tstop
 set filetype=ascii
-write gain.raw v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2)
+let heldp = v(bpp) - v(tpp)
+let heldn = v(bpn) - v(tpn)
+write gain.raw v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(n1e) heldp heldn
 .endc
 .end

@@ -1,8 +1,12 @@
 stage bench: the whole stage at 10 MS/s from power-up, 12 samples over full scale
 *
-* Figure: err_mv = worst |(voutp - voutn) - 2 (vinp - vinn)| over exactly 12 amplify
-* phases (meas/measure.tcl err, in the bench's post script): the output is read 0.5 ns
-* before each phi2 falling edge, the input at the phi1 falling edge before it.
+* Figure: err_mv = worst |held - 2 (vinp - vinn)| over exactly 12 amplify phases
+* (meas/measure.tcl err, in the bench's post script): held is what the next stage's sampler
+* holds (benches/next_stage.inc), read at each falling edge of the next stage's p1e, the
+* input at the phi1 falling edge before it (design-review LR-4).
+* Figure: residue_mv = worst |xp - xn| over the same 12 periods, 0.5 ns before each falling
+* 50 % point of p1e (S3 opening, a 0.3 ns edge): the top plates' differential residue of the sampling phase,
+* frozen into the sample (about twice it reaches the output; design-review LR-1).
 * Corner, vdd, temperature, {cload}, {vcm} and {fclk} come from the sign-off header.
 *
 * Sources, clocks and the input sequence: benches/clocked.inc (architecture.md section 5).
@@ -19,6 +23,8 @@ stage bench: the whole stage at 10 MS/s from power-up, 12 samples over full scal
 .control
 tran 0.1n $&tstop
 set filetype=ascii
-write stage.raw v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2)
+let heldp = v(bpp) - v(tpp)
+let heldn = v(bpn) - v(tpn)
+write stage.raw v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(n1e) heldp heldn v(xdut.xp) v(xdut.xn) v(xdut.p1e)
 .endc
 .end

@@ -10,10 +10,14 @@
 #
 #   settle RAW --outp V --outn V --clock V --vdd X --phase START:END:SIGN
 #          [--phase ...] [--step 1.0] [--tol 1e-3] [--name settle_ns]
+#          [--reset 0] [--inp V --inn V --p1 V [--gain 2] [--final-tol 0.005]]
 #       Per phase (in the order given): the edge is the first rising crossing
 #       of the clock through vdd/2 in [START, END]; settle::settle_ns of
-#       outp - outn over [edge, END] for a step of SIGN*step; one line
-#       "settle_ns = X" per phase.
+#       outp - outn over [edge, END] for a step of SIGN*step, from the level
+#       'reset' seconds before the edge; one line "settle_ns = X" per phase.
+#       With --inp, --inn and --p1 (all three or none), the final value must
+#       lie within final-tol of gain * (inp - inn) read at the last falling
+#       edge of p1 before the phase's edge (the sampled input, LR-3).
 #   err RAW --inp V --inn V --outp V --outn V --p1 V --p2 V --vdd X --from T
 #          --count N [--gain 2] [--name err_mv] [--before 0.5e-9]
 #       For each falling edge of p2 (through vdd/2) at or after T: outp - outn
@@ -39,7 +43,7 @@ namespace eval measure {
     variable spec
     set spec(settle) {
         --outp "" --outn "" --clock "" --vdd "" --phase * --step 1.0 --tol 1e-3
-        --name settle_ns
+        --name settle_ns --reset 0 --inp - --inn - --p1 - --gain 2 --final-tol 0.005
     }
     set spec(err) {
         --inp "" --inn "" --outp "" --outn "" --p1 "" --p2 "" --vdd "" --from ""
@@ -54,7 +58,7 @@ namespace eval measure {
         --step 1.0
     }
     # options whose value must be a number
-    variable numeric {--vdd --step --tol --from --to --gain --before}
+    variable numeric {--vdd --step --tol --from --to --gain --before --reset --final-tol}
 }
 
 # measure::Options sub args -- parse "--opt value" pairs against spec(sub);
@@ -154,12 +158,34 @@ proc measure::Settle {path opts} {
                [raw::vec $plot [dict get $opts --outn]]]
     set clk [raw::vec $plot [dict get $opts --clock]]
     set level [expr {[dict get $opts --vdd] / 2.0}]
+    set given [lmap o {--inp --inn --p1} { expr {[dict get $opts $o] ne "-"} }]
+    if {$given ni {{0 0 0} {1 1 1}}} {
+        error "--inp, --inn and --p1 go together (the sampled input)"
+    }
+    set withinput [expr {$given eq {1 1 1}}]
+    if {$withinput} {
+        set vin [wave::diff [raw::vec $plot [dict get $opts --inp]] \
+                     [raw::vec $plot [dict get $opts --inn]]]
+        set p1falls [clock::edges $t [raw::vec $plot [dict get $opts --p1]] $level fall]
+    }
+    set reset [dict get $opts --reset]
+    if {$reset < 0} { error "--reset must not be negative, got $reset" }
     set out {}
     foreach ph [dict get $opts --phase] {
         lassign [Phase $ph] start end sign
         set edge [Edge $t $clk $level $start $end]
+        set expect ""
+        if {$withinput} {
+            set tp {}
+            foreach e $p1falls { if {$e < $edge} { set tp $e } else break }
+            if {$tp eq ""} {
+                error "no falling edge of [dict get $opts --p1] before the edge at $edge s"
+            }
+            set expect [expr {[dict get $opts --gain] * [wave::at $t $vin $tp]}]
+        }
         set s [settle::settle_ns $t $v $edge $end \
-                   [expr {$sign * [dict get $opts --step]}] [dict get $opts --tol]]
+                   [expr {$sign * [dict get $opts --step]}] [dict get $opts --tol] \
+                   [expr {$edge - $reset}] $expect [dict get $opts --final-tol]]
         lappend out [dict get $opts --name] $s
     }
     return $out

@@ -7,21 +7,27 @@ namespace eval settle {
     variable step_rel 0.05   ;# allowed relative deviation of the step from 'step'
 }
 
-# settle::settle_ns t v t_edge t_end step tol
+# settle::settle_ns t v t_edge t_end step tol ?t_reset? ?vf_expect? ?final_rel?
 #   t_edge: the bench clock edge that starts the phase (s); t_end: its end (s).
 #   step:   the expected signed step vf - v0 (V), e.g. +1.0 or -1.0.
 #   tol:    the settling band (V), e.g. 1e-3 for 0.1% of a 1 V step.
-# v0 = v(t_edge), vf = v(t_end). Fails unless vf - v0 is within 5% of step
+#   t_reset: where v0 is read (s, at or before t_edge; default t_edge): the reset level
+#           just before the edge, so that a kick at the edge is part of the step.
+#   vf_expect: when given, the final value must lie within final_rel (default 0.005)
+#           of it (twice the sampled input: a step that ends short fails, LR-3).
+# v0 = v(t_reset), vf = v(t_end). Fails unless vf - v0 is within 5% of step
 # (a flat trace, a wrong sign or a half-size step fail), when v is already within
 # tol of vf at t_edge (the step finished before the edge), when fewer than 20
 # samples lie in [t_edge, t_end], and when v is still outside the band at the
 # last sample before t_end (not settled in the window).
 # Returns, in ns, the last time in [t_edge, t_end] at which |v - vf| > tol,
 # interpolated to where the trace enters the band, minus t_edge.
-proc settle::settle_ns {t v t_edge t_end step tol} {
+proc settle::settle_ns {t v t_edge t_end step tol {t_reset ""} {vf_expect ""} {final_rel 0.005}} {
     variable min_points
     variable step_rel
-    foreach {what x} [list t_edge $t_edge t_end $t_end step $step tol $tol] {
+    if {$t_reset eq ""} { set t_reset $t_edge }
+    foreach {what x} [list t_edge $t_edge t_end $t_end step $step tol $tol t_reset $t_reset \
+                          final_rel $final_rel] {
         if {![string is double -strict $x]} {
             return -code error "settle: $what is not a number: \"$x\""
         }
@@ -31,12 +37,26 @@ proc settle::settle_ns {t v t_edge t_end step tol} {
     if {$t_end <= $t_edge} {
         return -code error "settle: window end $t_end is not after the edge $t_edge"
     }
+    if {$t_reset > $t_edge} {
+        return -code error "settle: the reset level is read at $t_reset, after the edge $t_edge"
+    }
     wave::check $t $v
-    set v0 [wave::at $t $v $t_edge]
+    set v0 [wave::at $t $v $t_reset]
     set vf [wave::at $t $v $t_end]
-    # samples inside the window, framed by the interpolated end points
+    if {$vf_expect ne ""} {
+        if {![string is double -strict $vf_expect] || $vf_expect == 0} {
+            return -code error "settle: expected final value is not a non-zero number: \"$vf_expect\""
+        }
+        if {abs($vf - $vf_expect) > $final_rel * abs($vf_expect)} {
+            return -code error [format "settle: final value %g V is not within %g%% of the\
+                expected %g V (twice the sampled input): the step ends short or long" \
+                $vf [expr {100 * $final_rel}] $vf_expect]
+        }
+    }
+    # samples inside the window, framed by the interpolated end points; the window opens
+    # at the edge (the reset level v0 only sets the step)
     set tw [list $t_edge]
-    set vw [list $v0]
+    set vw [list [wave::at $t $v $t_edge]]
     set inside 0
     foreach x $t y $v {
         if {$x < $t_edge || $x > $t_end} continue

@@ -26,7 +26,7 @@
 * Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
 * The output wire capacitances are estimates, to be replaced by extraction once drawn.
 
-.subckt clkdrv phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss
+.subckt clkdrv phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss lq=0.8
 
 * ---- phase 1 input buffer: phi1 -> en1 -> en2 (en2 = phi1, sharpened) ----
 * input inverter, small: the only load on the phi1 line
@@ -58,13 +58,27 @@ xeftp p1e et vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=1
 xefcn p1eb ec vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xefcp p1eb ec vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
+* ---- p2 delay: qn2 -> ql0 (starved) -> ql1 (ql1 = qn2, its fall delayed) ----
+* The amplify phase must end after a next stage clocked from the same bench edge has
+* sampled the output: the next stage's p1e (phi2 -> 4 stages) falls at the same time as an
+* undelayed p2 (also 4 stages), a race of about 0.1 ns in which the output moved 16-17 mV
+* before the next stage's top plates were released (design-review LR-4). The starved
+* inverter, as in the p1d delay, slows the fall of p2 (the weak PMOS charging ql0): L = 0.8
+* gives a hand-off margin of at least 0.3 ns (row handoff_margin); its rise, by the NMOS,
+* comes sooner and costs the amplify phase well under 1 ns
+xql0n ql0 qn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lq} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xql0p ql0 qn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lq} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* normal inverter, as xdl1: a sharp edge before the split into the p2 pair
+xql1n ql1 ql0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xql1p ql1 ql0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
 * ---- p2 pair ----
-* true side: inverter qn2 -> qt, drives the 12 um final gates (fan-out about 4)
-xqmn qt qn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqmp qt qn2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* complement side: always-on passgate qn2 -> qc, same widths as xqm, matching its delay
-xqgn qc vdd qn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqgp qc vss qn2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* true side: inverter ql1 -> qt, drives the 12 um final gates (fan-out about 4)
+xqmn qt ql1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqmp qt ql1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* complement side: always-on passgate ql1 -> qc, same widths as xqm, matching its delay
+xqgn qc vdd ql1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqgp qc vss ql1 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * final inverters on p2 and p2b: the largest loads, 350 fF each, so the widest drivers;
 * slowest edge of the cell, about 0.7 ns at ss_cold (limit 1.5 ns)
 xqftn p2 qt vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58

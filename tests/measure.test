@@ -87,6 +87,45 @@ test measure-1.12 {settle, no rising clock edge in the phase} -body {
     measure settle [case steps.raw] --outp v(posp) --outn v(posn) {*}$clk --phase 12e-9:60e-9:+
 } -match glob -result {1 {} {measure: failed: no rising clock edge through 0.9 V in ?1.2e-*8, 6e-*8?}}
 
+# ---- settle: final value and reset level (design-review LR-3; final.raw) ----
+set fin {--inp v(inp) --inn v(inn) --p1 v(p1)}
+
+test measure-1.13 {settle with the sampled input: the good step, 27.63 ns} -body {
+    near [figure [measure settle [case final.raw] --outp v(goodp) --outn v(goodn) {*}$clk \
+                      {*}$fin --reset 0.5e-9 --phase 5e-9:60e-9:+] settle_ns] 27.631 0.2
+} -result ok
+
+test measure-1.14 {settle, a step 2 % short of twice the sampled input: fails} -body {
+    measure settle [case final.raw] --outp v(shortp) --outn v(shortn) {*}$clk {*}$fin \
+        --reset 0.5e-9 --phase 5e-9:60e-9:+
+} -match glob -result {1 {} {measure: failed: settle: final value 0.97999* V is not within 0.5% of the expected 1 V*}}
+
+test measure-1.15 {settle, a kick at the edge: measured from the reset level, 28.01 ns} -body {
+    near [figure [measure settle [case final.raw] --outp v(kickp) --outn v(kickn) {*}$clk \
+                      {*}$fin --reset 0.5e-9 --phase 5e-9:60e-9:+] settle_ns] \
+        [expr {4.0 * log(1100.0)}] 0.2
+} -result ok
+
+test measure-1.16 {settle, the kicked step read from the edge: a 1.1 V step, refused} -body {
+    measure settle [case final.raw] --outp v(kickp) --outn v(kickn) {*}$clk {*}$fin \
+        --phase 5e-9:60e-9:+
+} -match glob -result {1 {} {measure: failed: settle: step vf - v0 = 1.1 V, expected 1 V*}}
+
+test measure-1.17 {settle, inputs swapped (twice the input is -1 V): fails} -body {
+    measure settle [case final.raw] --outp v(goodp) --outn v(goodn) {*}$clk \
+        --inp v(inn) --inn v(inp) --p1 v(p1) --reset 0.5e-9 --phase 5e-9:60e-9:+
+} -match glob -result {1 {} {measure: failed: settle: final value 0.99* V is not within 0.5% of the expected -1 V*}}
+
+test measure-1.18 {settle, --inp without --inn and --p1: fails} -body {
+    measure settle [case final.raw] --outp v(goodp) --outn v(goodn) {*}$clk --inp v(inp) \
+        --phase 5e-9:60e-9:+
+} -result {1 {} {measure: failed: --inp, --inn and --p1 go together (the sampled input)}}
+
+test measure-1.19 {settle, no p1 falling edge before the phase: fails} -body {
+    measure settle [case final.raw] --outp v(goodp) --outn v(goodn) {*}$clk \
+        --inp v(inp) --inn v(inn) --p1 v(clk) --reset 0.5e-9 --phase 5e-9:60e-9:+
+} -match glob -result {1 {} {measure: failed: no falling edge of v(clk) before the edge at *}}
+
 # ---- err and gain ----
 
 test measure-2.1 {err: 12 pairs, worst |vout - 2 vin| = 4.3 mV (first cycle)} -body {

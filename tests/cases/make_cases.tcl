@@ -172,6 +172,35 @@ proc gen::twophase {} {
          {v(bp) voltage} {v(bn) voltage}} $rows
 }
 
+# ---- final.raw: the final value and the reset level (design-review LR-3) ----
+# clk rises at 10 ns (window 5-60 ns); p1 falls at 8 ns, when the input is sampled:
+# inp - inn = +0.5 V, so twice the sampled input is +1 V.
+#   good  (goodp, goodn)  0 -> +1 V, tau 4 ns: 4*ln(1000) = 27.63 ns
+#   short (shortp, shortn) 0 -> +0.98 V, tau 4 ns: 2 % short of twice the input
+#   kick  (kickp, kickn)  0 until the edge, a -0.1 V kick at the edge, then to +1 V:
+#         1 - 1.1 exp(-x/4 ns), x = t - 10 ns; from the reset level (0 V) the step is
+#         1 V and it enters the 1 mV band at 4*ln(1100) = 28.01 ns; from the level at
+#         the edge (-0.1 V) the step would be 1.1 V
+proc gen::final {} {
+    variable vcm
+    set rows {}
+    foreach t [grid 0 60 0.5] {
+        set clk [clock $t {{10 rise} {55 fall}}]
+        set p1 [clock $t {{-5 rise} {8 fall}}]
+        set dg [expstep $t 10 1.0 4.0]
+        set ds [expstep $t 10 0.98 4.0]
+        set dk [expr {$t < 10 ? 0.0 : 1.0 - 1.1 * exp(-($t - 10) / 4.0)}]
+        lappend rows [list [expr {$t * 1e-9}] $clk $p1 [expr {$vcm + 0.25}] [expr {$vcm - 0.25}] \
+            [expr {$vcm + $dg / 2}] [expr {$vcm - $dg / 2}] \
+            [expr {$vcm + $ds / 2}] [expr {$vcm - $ds / 2}] \
+            [expr {$vcm + $dk / 2}] [expr {$vcm - $dk / 2}]]
+    }
+    write final.raw "final value and reset level: good, 2 % short, kicked at the edge" \
+        {{time time} {v(clk) voltage} {v(p1) voltage} {v(inp) voltage} {v(inn) voltage}
+         {v(goodp) voltage} {v(goodn) voltage} {v(shortp) voltage} {v(shortn) voltage}
+         {v(kickp) voltage} {v(kickn) voltage}} $rows
+}
+
 # ---- doublet.raw: a fast settling with a slow doublet tail ----
 # clk rises at 10 ns. x = t - 10 ns.
 #   dp, dn  differential +1 V: 1 - 0.995 exp(-x/1 ns) - 0.005 exp(-x/30 ns)
@@ -339,6 +368,7 @@ if {[llength $argv] == 1} {
 gen::steps
 gen::sparse
 gen::twophase
+gen::final
 gen::doublet
 gen::pairs
 gen::small
