@@ -55,6 +55,41 @@ begins.
 0.83 V over the stage bench). The CMFB refresh capacitor Cr = 50 fF moved about a
 quarter of the control error a cycle. Fix: Cr = 200 fF (Cc stays 100 fF).
 
+**sf, 0 C, 1.62 V: err_mv 42 mV (gain error 3.7 %).** S3 was a PMOS alone at vcmi; each
+sampling phase kicks the top plates down by up to 0.25 V, where the PMOS is 40 kOhm, so
+the differential residue was 10-18 mV when S3 opened. Fix: S3 with a 40 um NMOS beside the
+60 um PMOS; vcmi from 60 uA into a wider diode. err_mv 0.78 mV there, residue 0.15 mV.
+
+**Output common mode dropping 100 mV in each amplify phase and 0.5 V at the start of each
+sampling phase (sf, 0 C), after the CMFB switches were widened to 12 um.** Their channel
+charge landed on the control nodes when they opened: cmc1 stepped 49 mV, the first-stage
+loads' current with it, and o1 rose 110 mV in the amplify phase, taking the common source's
+current down; the top plates followed the output and the feedforward gates' refresh at the
+next sampling phase slammed the outputs down. Fix: an NMOS and a PMOS dummy of both
+switches' width on ctl, driven by the complementary phases: the o1 excursion fell to 15 mV.
+Half that width (the textbook half channel) left 48 mV: the charge lands mostly on ctl.
+
+**Held-amplify DC solve failed at ss_cold after a bias change, and gmin stepping alone
+found a false point with o1 railed.** Several DC points exist with the fixtures. Fix:
+`.option rshunt=1e15` in benches/held_p2.inc (1 fA at 1 V).
+
+**Common modes still 20-40 mV off their references at period 8 (zero input, 0 C,
+1.62 V: output -36 mV, o1 +12 mV).** Attempt 1: vbref2 from a replica of a whole output
+branch (held-amplify CM within 3 mV, the clocked offset stayed); attempt 2: the injection
+dummies above (o1's amplify-phase excursion 110 -> 15 mV; the offset at the end of the
+sampling phase stayed). What is left is the first stage: o1 sits 12 mV high after the CMFB
+transfer, and the common source's gm (4.4 mS) against the load's (1.1 mS) multiplies that
+four times at the output. Rows startup_cm_out and startup_cm_o1 stay on pending.
+
+**Settle refused at fs, 0 C, 1.62 V with the reset level 0.5 ns before the edge.** In the
+2 ns gap the top plates already float and the OTA pulls 50-100 mV across S5; the level
+0.5 ns before the edge is inside that kick. Fix: the reset level is read 3 ns before the
+edge, at the end of the sampling phase.
+
+**Noise 424 uV at ss, 110 C, low MIM (crossing) and 397 uV at ff_hot.** The amplify-phase
+part (335-378 uV) dominates. C1 up from 2.5 to 4 pF (first-stage noise filtered at z):
+398 and 373 uV. The 360 uV target of every crossing is not reached.
+
 ## Benches
 
 **Held-amplify operating point railed (outputs at the supply) with the DC fixtures of
