@@ -25,8 +25,9 @@
 #   N4  86.2   D A B A B A B A B A B D               xm10/xm11, single fingers
 #   N5  94.2   D Nn A B A B Np D                     xm12/xm13, 2 units of 5 fingers;
 #                                                    xmnn beside xm12, xmnp beside xm13
-#   SFn 102.2  xsfp | xsfn NMOS, 2 fingers each
-#   SFp 107.9  xsfp | xsfn PMOS, 0.42 um: one metal-2 track, cut between its nets
+#   SFn        xsfp | xsfn NMOS, one finger each, mirrored (gfp vff | vff gfn)
+#   SFp        xsfp | xsfn PMOS, 0.42 um; both refresh rows: one metal-2 track, cut
+#              between its nets, gfp's segment left and gfn's right
 #   Channels: left of the rows the p side's nets, vertical in metal 3, 1.2 apart
 #   (tail s1p d6p o1p vss outp p1 p1b gfp inp vdd, inner to outer), right of them the
 #   n side's (tail s1n d6n o1n vss outn gfn inn vdd). Further out C1 (2 x 2 MIM units,
@@ -156,7 +157,7 @@ proc size {dev} {
     if {[dict get $d model] eq "tgate"} {
         # tgate: L = 0.15 (spice/tgate.spice); fingers chosen here
         set w [par $inst [expr {$half eq "n" ? "wn" : "wp"}]]
-        set f [expr {$w > 20 ? 16 : ($w > 2 ? 2 : 1)}]   ;# S6: 16 x 5 um, refresh: 2 x 4 um
+        set f [expr {$w > 20 ? 16 : 1}]   ;# S6: 16 x 5 um; refresh: one finger each
         return [list sky130_fd_pr__[expr {$half eq "n" ? "nfet" : "pfet"}]_01v8 \
             [expr {double($w) / $f}] 0.15 $f]
     }
@@ -208,15 +209,14 @@ set rows [list \
   [list N5 [concat [list $D [list xmnn [fingers xmnn 1] {outn outn} gfn]] \
                 [ab xm12 xm13 {vss outp} {vss outn} gfn gfp 2] \
                 [list [list xmnp [fingers xmnp 1] {outp outp} gfp] $D]]] \
-  [list SFn [list [list xsfp.n [lindex [size xsfp.n] 3] {gfp vff} p1] \
-                  [list xsfn.n [lindex [size xsfn.n] 3] {gfn vff} p1]]] \
+  [list SFn [list [list xsfp.n 1 {gfp vff} p1] [list xsfn.n 1 {vff gfn} p1]]] \
   [list SFp [list [list xsfp.p 1 {gfp vff} p1b] [list xsfn.p 1 {vff gfn} p1b]]] \
 ]
 # sides of the channel nets (inner to outer); gate-only nets end, labelled, left.
 # vss lies between o1 and out (the common source's gate and drain: no Miller coupling);
 # vdd outermost, where C1's bottom plates join it in metal 3
 set chan(left)  {tail s1p d6p o1p vss outp p1 p1b gfp inp vdd}
-set chan(right) {tail s1n d6n o1n vss outn gfn inn vdd}
+set chan(right) {tail s1n d6n o1n vss outn p1 p1b gfn inn vdd}
 set gateonly {vbn vbc vbp cmc1 cmc2}
 set row_gap 1.4     ;# between the wells/taps of two rows (diff to n-well 0.34, margin)
 set chan_gap 1.5    ;# from the widest row to the first channel track
@@ -322,7 +322,11 @@ foreach r $rowinfo {
         set y [grid [expr {$n == 1 ? 0.0 : -$span/2.0 + $i * $span / ($n - 1)}]]
         lappend tracks [list [lindex $order $i] $y]
     }
-    set split_track [expr {$n == 0}]
+    # the refresh rows share one track, gfp's segment left and gfn's right, mirrored about
+    # the axis: tracks stacked in y put gfp and gfn at unequal distances from the p1 gate
+    # bar, and the clock's 1.9 fC difference on the feedforward gates gave the stage a
+    # 4.8 mV input offset once extracted
+    set split_track [expr {$n == 0 || [dict get $r name] in {SFn SFp}}]
     if {$split_track} { set tracks {{{} 0.0}} }
     # vias from every finger stripe to its net's tracks
     set xmin 1e9; set xmax -1e9
@@ -419,9 +423,7 @@ set rowinfo $rows2
 # vff: the refresh rows' middle, metal 3 from the NMOS row's top vff track to the PMOS
 # row's vff segment
 set rn [lindex $rowinfo end-1]; set rp [lindex $rowinfo end]
-set yv {}
-foreach t [dict get $rn tracks] { if {[lindex $t 0] eq "vff"} { lappend yv [expr {[dict get $rn yc] + [lindex $t 1]}] } }
-set y0 [tcl::mathfunc::max {*}$yv]
+set y0 [lindex $segment(vff,[dict get $rn name]) 2]
 lassign $segment(vff,SFp) sx0 sx1 y1
 set xm [expr {($sx0 + $sx1) / 2.0}]
 via via2 $xm $y0; via via2 $xm $y1
