@@ -20,9 +20,9 @@ noise bench: integrated differential output noise, sampling plus amplify phase (
 btk tk 0 v=temper
 rtk tk 0 1k
 vct ct 0 dc 0 ac 1
-xct1 ct 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xct2 ct 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xct3 ct 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xct1 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xct2 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xct3 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 
 .control
 let tkel = v(tk) + 273.15

@@ -1,9 +1,9 @@
 ota bench: the NCFF OTA alone, amplify phase held, loaded as in the stage
 *
 * The OTA with its bias cell and both sc_cmfb cells (held in the amplify phase: Cc on
-* the sensed nodes, Cr on its references), each output loaded by {cload} plus 0.42 pF,
-* the feedback network seen from the output (Cf in series with Cs + Cin, 0.75 pF in
-* series with 0.95 pF). Bench-only DC fixtures, each through a 1e12 H inductor (open
+* the sensed nodes, Cr on its references), each output loaded by {cload} plus 0.67 pF,
+* the feedback network seen from the output (Cf in series with Cs + Cin, 1.25 pF in
+* series with 1.45 pF). Bench-only DC fixtures, each through a 1e12 H inductor (open
 * above 1 Hz), as in benches/held_p2.inc: the inputs at vcmi -+ (voutp - voutn)/4 (a DC
 * loop that holds the outputs at their working point, clamped to +-0.1 V), the
 * feedforward gates at vff, each CMFB control node at its charge-balance law. The AC
@@ -22,8 +22,15 @@ ota bench: the NCFF OTA alone, amplify phase held, loaded as in the stage
 *   fu_mhz            unity-gain frequency of the whole response
 *   cl_root1_mhz, cl_root2_mhz   the closed-loop roots of b s^2 + (a + beta c) s +
 *                     (1 + beta A0) = 0, with a = 1/p1 + 1/p2, b = 1/(p1 p2), c = A0/z and
-*                     beta = 0.44 (architecture.md section 1), when both are real;
+*                     beta = Cf/(Cs + Cf + Cin) = 0.46 with Cs = Cf = 1.25 pF, when both are real;
 *                     otherwise cl_wn_mhz and cl_zeta
+*   sat_tail_mv, sat_pair_mv, sat_ncas_mv, sat_pcas_mv, sat_pload_mv
+*                     |Vds| - |Vdsat| at the working point of the tail unit xm5a, the input
+*                     device xm1, its NMOS cascode xm3, the PMOS cascode xm6c and the
+*                     PMOS load xm6 (design-review LR-6)
+*   sat_cs_top_mv     the same of the common source xm8 with outp driven to 1.3 V, the
+*                     top of the swing
+*   sat_nload_bottom_mv  the same of the NMOS load xm10 with outp at 0.3 V
 *   ff_sat_margin_mv  Vds - Vdsat of the feedforward device on outp with outp driven
 *                     to 0.3 V (DR-11; a DC solve with the fixture's target moved to
 *                     about -1 V differential, so that outp sits at 0.3 V)
@@ -47,8 +54,8 @@ xota inp inn outp outn cmc1 cmc2 o1p o1n gfp gfn 0 vdd vbn vbc vbp vff vdd 0 ncf
 * CMFB cells held in the amplify phase: pa = 0 (transfer open), pb = vdd (refresh on)
 xcm1 o1p o1n cmc1 vcm1 vbref1 0 vdd vdd 0 vdd 0 sc_cmfb
 xcm2 outp outn cmc2 vcm vbref2 0 vdd vdd 0 vdd 0 sc_cmfb
-clp outp 0 {cload+0.42p}
-cln outn 0 {cload+0.42p}
+clp outp 0 {cload+0.67p}
+cln outn 0 {cload+0.67p}
 
 * ---- DC fixtures (bench only) ----
 bfxp fxp 0 v=v(vcmi)-max(-0.1,min(0.1,0.25*(v(outp)-v(outn)-vodt)))
@@ -71,6 +78,17 @@ cacn acn inn 1
 set noaskquit
 op
 echo "ota bench: outputs $&v(outp) $&v(outn), first stage $&v(o1p) $&v(o1n)"
+* ---- saturation margins at the working point (LR-6) ----
+let m_tail = (abs(@m.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let m_pair = (abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let m_ncas = (abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let m_pcas = (abs(@m.xota.xm6c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6c.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let m_pload = (abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+echo "sat_tail_mv = $&m_tail"
+echo "sat_pair_mv = $&m_pair"
+echo "sat_ncas_mv = $&m_ncas"
+echo "sat_pcas_mv = $&m_pcas"
+echo "sat_pload_mv = $&m_pload"
 * ---- whole response ----
 ac dec 20 10 10g
 let a = v(outp) - v(outn)
@@ -130,7 +148,7 @@ else
   echo "ota bench: the (z, p2) fit gave no positive solution; fz, fp2 and the roots not printed"
   quit 1
 end
-let beta = 0.44
+let beta = 0.46
 let w1 = 2*pi*fp1
 let w2 = 2*pi*fp2
 let wz = 2*pi*fz
@@ -164,10 +182,27 @@ let vds = @m.xota.xm12.msky130_fd_pr__nfet_01v8[vds]
 let vdsat = @m.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]
 let marg = (vds - vdsat)*1e3
 echo "ota bench: outp = $&v(outp) V, outn = $&v(outn) V; feedforward device on outp: vds $&vds V, vdsat $&vdsat V"
+let mnl = (abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 if abs(v(outp) - 0.3) lt 0.01
   echo "ff_sat_margin_mv = $&marg"
+  echo "sat_nload_bottom_mv = $&mnl"
 else
-  echo "ota bench: outp did not reach 0.3 V; ff_sat_margin_mv not printed"
+  echo "ota bench: outp did not reach 0.3 V; ff_sat_margin_mv and sat_nload_bottom_mv not printed"
+end
+* ---- common source at the top of the swing, outp at 1.3 V (LR-6) ----
+alterparam vodt=1
+reset
+op
+let vt = 2*(1.3 - 0.5*(v(outp) + v(outn)))
+alterparam vodt=$&vt
+reset
+op
+let mcs = (abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+echo "ota bench: outp = $&v(outp) V; common source on outp: vds $&@m.xota.xm8.msky130_fd_pr__pfet_01v8[vds] V"
+if abs(v(outp) - 1.3) lt 0.01
+  echo "sat_cs_top_mv = $&mcs"
+else
+  echo "ota bench: outp did not reach 1.3 V; sat_cs_top_mv not printed"
 end
 .endc
 .end

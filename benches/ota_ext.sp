@@ -1,7 +1,7 @@
 ota_ext bench: the NCFF OTA alone, amplify phase held, its AC response by cell name only
 *
 * The circuit of benches/ota.sp (bias and both sc_cmfb cells held in the amplify phase,
-* {cload} + 0.42 pF per output, the same bench-only DC fixtures through 1e12 H) with only
+* {cload} + 0.67 pF per output, the same bench-only DC fixtures through 1e12 H) with only
 * the figures that need no probe inside the OTA, so that it runs on the extracted
 * netlist of the drawn cell, whose devices are renumbered (signoff/ncff_ota.toml).
 * Figures: a0_db and a0_sign (DC gain at 10 Hz and the sign of outp - outn against
@@ -26,8 +26,8 @@ xota inp inn outp outn cmc1 cmc2 o1p o1n gfp gfn 0 vdd vbn vbc vbp vff vdd 0 ncf
 * CMFB cells held in the amplify phase: pa = 0 (transfer open), pb = vdd (refresh on)
 xcm1 o1p o1n cmc1 vcm1 vbref1 0 vdd vdd 0 vdd 0 sc_cmfb
 xcm2 outp outn cmc2 vcm vbref2 0 vdd vdd 0 vdd 0 sc_cmfb
-clp outp 0 {cload+0.42p}
-cln outn 0 {cload+0.42p}
+clp outp 0 {cload+0.67p}
+cln outn 0 {cload+0.67p}
 
 * ---- DC fixtures (bench only), as in benches/ota.sp ----
 bfxp fxp 0 v=v(vcmi)-max(-0.1,min(0.1,0.25*(v(outp)-v(outn))))

@@ -1,7 +1,10 @@
 * caparray: sampling and feedback capacitors of both sides, 12 MIM units of 0.25 pF.
 *
-* Cs = Cf = 3 units = 0.75 pF per side (gain 1 + Cs/Cf = 2). Unit: cap_mim_m3_1
-* w = l = 11.03 um: (11.03 + 0.15)^2 um^2 x 2 fF/um^2 = 0.250 pF at nominal MIM.
+* Cs = Cf = 3 units = 1.25 pF per side (gain 1 + Cs/Cf = 2). Unit: cap_mim_m3_1
+* w = l = 14.28 um: (14.28 + 0.15)^2 um^2 x 2 fF/um^2 = 0.417 pF at nominal MIM.
+* 1.25 pF, not the plan's 0.75 pF: the noise at ss, 110 C with low MIM (the worst crossing)
+* fell from 398 to 362 uV, at ff_hot from 373 to 335 uV (kT/C and the amplify-phase part
+* both fall); settling at ss_hot moved from 24.9 to 25.3 ns (design-review LR-7)
 * Terminal c0 is the MIM top plate (capm), c1 the metal-3 bottom plate: the top plates,
 * which have the smaller parasitic, go to the OTA inputs xp, xn.
 *
@@ -19,20 +22,20 @@
 
 .subckt caparray xp xn bsp bfp bsn bfn
 * row y=0:  dummy  Csp    Cfp    Csn    Cfn
-xu10 xp bsp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu20 xp bfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu30 xn bsn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu40 xn bfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu10 xp bsp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu20 xp bfp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu30 xn bsn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu40 xn bfn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 * row y=1:  Csn    Cfn    dummy  Csp    Cfp
-xu01 xn bsn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu11 xn bfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu31 xp bsp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu41 xp bfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu01 xn bsn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu11 xn bfn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu31 xp bsp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu41 xp bfp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 * row y=2:  Cfp    Cfn    Csp    Csn    dummy
-xu02 xp bfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu12 xn bfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu22 xp bsp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xu32 xn bsn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xu02 xp bfp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu12 xn bfn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu22 xp bsp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+xu32 xn bsn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 
 * ---- parasitics (estimate, until extraction) ----
 * bottom plates: metal 3 over field, about 5 fF a unit (3 units each)

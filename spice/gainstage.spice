@@ -1,6 +1,7 @@
 * gainstage: mikffgainstage, the fully differential switched-capacitor gain-of-two stage.
 *
-* Flip-around stage (architecture.md section 1). Cs = Cf = 0.75 pF per side.
+* Flip-around stage (architecture.md section 1). Cs = Cf = 1.25 pF per side
+* (spice/caparray.spice says why not 0.75 pF).
 *   p1 (sample, bench phi1): S1 tracks the input onto the bottom plates of Cs and Cf,
 *     S3 holds the top plates at vcmi and opens first (p1e leads p1d: bottom-plate
 *     sampling), S5 shorts the outputs (until p2 begins) and S6 (inside the OTA) the
@@ -47,23 +48,24 @@ xbias iref vbn vbc vbp vcmi vcm1 vbref1 vbref2 vff vdd vss bias
 xcap xp xn bsp bfp bsn bfn caparray
 
 * ---- S1 (p1d): input to the bottom plates; passes vcm +- 0.25 V = 0.55-1.05 V, across
-* the dead band: NMOS and PMOS both 60 um, about 4 kOhm at ss_cold, tau 3 ns on 0.75 pF
-xs1sp vinp bsp p1d p1db vdd vss tgate wn=60 wp=60
-xs1fp vinp bfp p1d p1db vdd vss tgate wn=60 wp=60
-xs1sn vinn bsn p1d p1db vdd vss tgate wn=60 wp=60
-xs1fn vinn bfn p1d p1db vdd vss tgate wn=60 wp=60
+* the dead band: NMOS and PMOS both 75 um, about 3.4 kOhm at ss_cold, tau 4.2 ns on 1.25 pF
+xs1sp vinp bsp p1d p1db vdd vss tgate wn=75 wp=75
+xs1fp vinp bfp p1d p1db vdd vss tgate wn=75 wp=75
+xs1sn vinn bsn p1d p1db vdd vss tgate wn=75 wp=75
+xs1fn vinn bfn p1d p1db vdd vss tgate wn=75 wp=75
 * ---- S2 (p2): Cs bottom plate to vcm (0.8 V); NMOS 60 um (about 0.7 kOhm at ss_cold),
 * the PMOS at minimum, it adds nothing at 0.8 V
 xs2p bsp vcm p2 p2b vdd vss tgate wn=60 wp=0.42
 xs2n bsn vcm p2 p2b vdd vss tgate wn=60 wp=0.42
-* ---- S3 (p1e): top plates to vcmi (0.98-1.1 V): PMOS 60 um and NMOS 40 um. Each
+* ---- S3 (p1e): top plates to vcmi (0.98-1.1 V): PMOS 75 um and NMOS 50 um (scaled
+* with the capacitors from 60/40 um at 0.75 pF). Each
 * sampling phase kicks the top plates by up to 0.25 V, down into the dead band where a
 * PMOS alone (first cut) is 40 kOhm at 0.75 V, sf 0 C: the residue at S3's opening was
 * 10-18 mV and err_mv 42 mV there (design-review LR-1). The NMOS carries the kicked-down
 * side (1 kOhm at 0.75 V), the PMOS the end near vcmi; residue now below 0.1 mV. No
 * wider: its diffusion adds to the OTA input capacitance
-xs3p xp vcmi p1e p1eb vdd vss tgate wn=40 wp=60
-xs3n xn vcmi p1e p1eb vdd vss tgate wn=40 wp=60
+xs3p xp vcmi p1e p1eb vdd vss tgate wn=50 wp=75
+xs3n xn vcmi p1e p1eb vdd vss tgate wn=50 wp=75
 * ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 um, about
 * 0.2 kOhm at the ends but 6.3 kOhm in the dead band near 0.9 V at ss_cold (its row,
 * ron_s4_mid, is pending; settling there meets its limit)

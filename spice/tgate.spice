@@ -13,9 +13,9 @@
 * repeats the widths of the stage. Where a position needs only one device, the other
 * keeps the minimum width 0.42 (a width of 0 is not possible in SPICE). Positions (per
 * side), with the reason beside each instance:
-*   S1   input to bottom plate, 0.55-1.05 V     wn=60 wp=60    spice/gainstage.spice
+*   S1   input to bottom plate, 0.55-1.05 V     wn=75 wp=75    spice/gainstage.spice
 *   S2   Cs bottom plate to vcm, 0.8 V          wn=60 wp=0.42  spice/gainstage.spice
-*   S3   top plate to vcmi, 0.75-1.1 V          wn=40 wp=60    spice/gainstage.spice
+*   S3   top plate to vcmi, 0.75-1.1 V          wn=50 wp=75    spice/gainstage.spice
 *   S4   Cf bottom plate to output, 0.3-1.3 V   wn=40 wp=40    spice/gainstage.spice
 *   S5   output short, 0.8 V                    wn=60 wp=0.42  spice/gainstage.spice
 *   S6   first-stage output short, 0.6-1.0 V    wn=80 wp=80    spice/ncff_ota.spice

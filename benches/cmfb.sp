@@ -1,0 +1,142 @@
+cmfb bench: sc_cmfb alone, clocked, its control node settling to the charge-balance law
+*
+* Corner, vdd, vcm, cload, fclk and temperature come from the sign-off header; this deck
+* defines none of them. The cell's steady state (spice/sc_cmfb.spice) is
+*   ctl = vbref + (sp + sn)/2 - vref,
+* which puts the sensed common mode at vref when ctl sits at vbref (design-review LR-2).
+*
+* Sources (as benches/clocked.inc): supply through 0.5 Ohm (held at vdd, not ramped: ctl's
+* start is set by .ic instead); clocks 0 -> vdd with 0.5 ns edges through 50 Ohm, 48 %
+* phases with 2 % gaps, each phase with its complement from a source of its own (the
+* stage's clkdrv gives both from matched paths). The phase order is
+* the stage's: pa (sampling: Cr onto sp/sn and ctl) 0-48 % of each period, pb (amplify:
+* Cr back onto vref and vbref) 50-98 %. pa is already high at t = 0, so the operating
+* point starts with every node tied.
+* Sensed nodes: a common mode 50 mV above vref with 100 mV across the pair (the law holds
+* the common mode only), each side through 1 kOhm with {cload} to ground, as the outputs
+* that sc_cmfb #2 senses. vref = {vcm} through 50 Ohm; vbref 0.7 V (a load-gate level)
+* through 1 kOhm, the order of a diode-connected replica's 1/gm.
+* Control node: the gates of two pfet_01v8 w=24 l=0.5 nf=5, the first-stage loads that
+* sc_cmfb #1 drives (spice/ncff_ota.spice, xm6 and xm7; the heavier of the two loops),
+* with source and drain at vdd: inverted over the whole range of ctl (Vsg >= 0.9 V), so
+* some 200 fF by W L Cox, a little more than the same gates in saturation in the stage.
+* ctl starts at 0.3 V (.ic), 0.45 V below its final 0.75 V, as after power-up.
+*
+* Figures (each printed only when every measure that it uses found its value):
+*   cmfb_err_mv      |ctl - (vbref + cm(sp, sn) - vref)| at the end of period 8 (in the
+*                    gap after pb, 0.99 of the period), in mV
+*   cmfb_err_p4_mv   the same at the end of period 4, to show the settling
+*   cmfb_err_p16_mv  the same at the end of period 16, where the start has died away:
+*                    what the switches' charge leaves on ctl for good
+*   cmfb_start_mv    the same at t = 0: how far ctl starts from the law
+
+.include ../spice/sc_cmfb.spice
+.include ../spice/tgate.spice
+
+* supply through 0.5 Ohm
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.5
+
+* clocks: pa high 0-48 % (starting high), pb high 50-98 %, complements opposite; 0.5 ns
+* edges, 50 Ohm
+vpa pas 0 pulse({vdd} 0 {0.48/fclk-0.5n} 0.5n 0.5n {0.52/fclk} {1/fclk})
+rpa pas pa 50
+vpab pabs 0 pulse(0 {vdd} {0.48/fclk-0.5n} 0.5n 0.5n {0.52/fclk} {1/fclk})
+rpab pabs pab 50
+vpb pbs 0 pulse(0 {vdd} {0.5/fclk} 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
+rpb pbs pb 50
+vpbb pbbs 0 pulse({vdd} 0 {0.5/fclk} 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
+rpbb pbbs pbb 50
+* the period, read back by the control block
+vper tper 0 {1/fclk}
+
+* sensed nodes: common mode vcm + 50 mV, +-50 mV about it, 1 kOhm and {cload} a side
+vsp sps 0 {vcm+0.05+0.05}
+rsp sps sp 1k
+csp sp 0 {cload}
+vsn sns 0 {vcm+0.05-0.05}
+rsn sns sn 1k
+csn sn 0 {cload}
+
+* references
+vvref vrefs 0 {vcm}
+rvref vrefs vref 50
+vvbref vbrefs 0 0.7
+rvbref vbrefs vbref 1k
+
+xdut sp sn ctl vref vbref pa pab pb pbb vdd 0 sc_cmfb
+
+* control-node load: the first-stage load gates, source and drain at vdd
+xml1 vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
+xml2 vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
+
+.ic v(ctl)=0.3
+.tran 0.1n {16/fclk}
+
+.control
+set num_threads=1
+save v(ctl) v(sp) v(sn) v(vref) v(vbref) v(tper)
+run
+let per = v(tper)[0]
+* sentinels: a measure that fails leaves its vector at -1 (every level here is > 0)
+let c8 = -1
+let p8 = -1
+let n8 = -1
+let r8 = -1
+let b8 = -1
+let c16 = -1
+let p16 = -1
+let n16 = -1
+let r16 = -1
+let b16 = -1
+let c4 = -1
+let p4 = -1
+let n4 = -1
+let r4 = -1
+let b4 = -1
+let t8 = 7.99 * per
+let t4 = 3.99 * per
+let t16 = 15.99 * per
+* the measures' own report lines go to a scratch log; a failure still prints on stdout
+meas tran c8 find v(ctl) at=$&t8 > cmfb_meas.log
+meas tran p8 find v(sp) at=$&t8 >> cmfb_meas.log
+meas tran n8 find v(sn) at=$&t8 >> cmfb_meas.log
+meas tran r8 find v(vref) at=$&t8 >> cmfb_meas.log
+meas tran b8 find v(vbref) at=$&t8 >> cmfb_meas.log
+meas tran c4 find v(ctl) at=$&t4 >> cmfb_meas.log
+meas tran p4 find v(sp) at=$&t4 >> cmfb_meas.log
+meas tran n4 find v(sn) at=$&t4 >> cmfb_meas.log
+meas tran r4 find v(vref) at=$&t4 >> cmfb_meas.log
+meas tran b4 find v(vbref) at=$&t4 >> cmfb_meas.log
+meas tran c16 find v(ctl) at=$&t16 >> cmfb_meas.log
+meas tran p16 find v(sp) at=$&t16 >> cmfb_meas.log
+meas tran n16 find v(sn) at=$&t16 >> cmfb_meas.log
+meas tran r16 find v(vref) at=$&t16 >> cmfb_meas.log
+meas tran b16 find v(vbref) at=$&t16 >> cmfb_meas.log
+
+let c0 = v(ctl)[0]
+let law0 = v(vbref)[0] + (v(sp)[0] + v(sn)[0]) / 2 - v(vref)[0]
+let e0 = abs(c0 - law0) * 1e3
+echo "cmfb_start_mv = $&e0"
+
+if c8 > 0 & p8 > 0 & n8 > 0 & r8 > 0 & b8 > 0
+  let e8 = abs(c8 - (b8 + (p8 + n8) / 2 - r8)) * 1e3
+  echo "cmfb_err_mv = $&e8"
+else
+  echo "cmfb bench: cmfb_err_mv not printed, a level at the end of period 8 was not found"
+end
+if c4 > 0 & p4 > 0 & n4 > 0 & r4 > 0 & b4 > 0
+  let e4 = abs(c4 - (b4 + (p4 + n4) / 2 - r4)) * 1e3
+  echo "cmfb_err_p4_mv = $&e4"
+else
+  echo "cmfb bench: cmfb_err_p4_mv not printed, a level at the end of period 4 was not found"
+end
+if c16 > 0 & p16 > 0 & n16 > 0 & r16 > 0 & b16 > 0
+  let e16 = abs(c16 - (b16 + (p16 + n16) / 2 - r16)) * 1e3
+  echo "cmfb_err_p16_mv = $&e16"
+else
+  echo "cmfb bench: cmfb_err_p16_mv not printed, a level at the end of period 16 was not found"
+end
+.endc
+
+.end

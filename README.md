@@ -66,7 +66,9 @@ with their figures and reasons in `signoff/pending`.
 ## Set-up
 
 Needs ngspice 45, tclsh with tcltest, GNU make, the SKY130 kit (sky130A) under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Two commands:
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make sim` and
+`make corners-extra` also need Python 3.11 or later (tomllib, standard library only).
+Two commands:
 
 ```
 sudo apt-get install -y make tcl
@@ -78,11 +80,24 @@ export PDK_ROOT=/path/to/the/folder/holding/sky130A
 ```
 make sim                                  # the stage bench at tt, 27 C, 1.8 V
 make sim CORNER=ss TEMP=0 VDD=1.62        # any corner (tt ss ff sf fs), temperature, supply
+make sim BENCH=noise CORNER=sf TEMP=110 VDD=1.98 RC=nom   # any bench, passives low/nom/high
+make corners-extra                        # block benches at 22 crossings -> docs/corners-extra.md
 make test                                 # measurement tests, signoff run, pending list
 ```
 
-`make sim` writes its run to `build/sim/` and prints `err_mv`, the worst error of 12
-samples against twice the input. `make test` runs the tcltest suite of the Tcl
+`make sim` runs one `[[bench]]` of `signoff/gainstage.toml` (default `stage`) in plain
+ngspice at one condition within the specification's ranges (0-110 C, 1.62-1.98 V; `RC`
+defaults to the process's own passives: tt, sf, fs nom, ss high, ff low), assembling the
+deck as `signoff` does, and prints each figure beside the limits of the rows that judge it;
+for the stage bench that is `err_mv`, the worst error of 12 samples against twice the
+input. A bench that only a drawn block's own configuration holds (`cmfb`, in
+`signoff/sc_cmfb.toml`) runs with that configuration's cells and rows. Each run has its
+folder `build/sim/BENCH_CORNER_TEMP_VDD_RC/` (`_ext` appended with `EXTRACTED=1`, which
+takes `build/extracted/ncff_ota.spice` and `sc_cmfb.spice`, from `signoff extract`, in
+place of the schematics and fails if either is missing). `make corners-extra` runs the
+stage, settle, noise, OTA, switch, clock-driver and CMFB benches at 22 crossings of the
+specification's ranges (four ngspice runs at once) and rewrites `docs/corners-extra.md`.
+`make test` runs the tcltest suite of the Tcl
 measurements in `meas/` (`tests/`), then `signoff run` on every configuration in
 `signoff/`, then prints `signoff/pending`. CI (`.ci/run`) calls `make test`.
 
@@ -103,4 +118,5 @@ verdict is `SIGNOFF OPEN`. A single bench can be run while designing with
 - `signoff/` the configuration, the copy of the locked limits, the pending list
 - `docs/review.md` the review table (each design-review finding and what answers it);
   `docs/failures.md` design failures met, with cause and fix
-- `scripts/sim_stage.sh` the stage bench for `make sim`
+- `scripts/sim.py` one bench at one condition for `make sim`; `scripts/corners_extra.py`
+  the crossings for `make corners-extra`, recorded in `docs/corners-extra.md`
