@@ -27,7 +27,7 @@ tgate_ron: on-resistance of each switch position against the level it passes
 .param w_s1n=75   w_s1p=75
 .param w_s2n=60   w_s2p=0.42
 .param w_s3n=50   w_s3p=75
-.param w_s4n=40   w_s4p=40
+.param w_s4n=130  w_s4p=130
 .param w_s5n=60   w_s5p=0.42
 .param w_s6n=80   w_s6p=80
 .param w_cmn=12   w_cmp=12

@@ -2,10 +2,12 @@
 *
 * Ports:
 *   phi1 phi2  the two non-overlapping clocks, 0 -> vdd (10 MHz: 48 ns phases, 2 ns gaps)
-*   p1e  p1eb  early phase 1 and its complement: the top-plate switch S3, and S5, S6, the CMFB
-*              and feedforward refresh switches (about 250 fF of gate each)
-*   p1d  p1db  delayed phase 1 and its complement: the input switches S1 (about 200 fF each)
-*   p2   p2b   phase 2 and its complement: S2, S4 and the CMFB switches (about 350 fF each)
+*   p1e  p1eb  early phase 1 and its complement: the top-plate switch S3, S6 and the
+*              feedforward refresh switches (0.36-0.41 pF of gate each)
+*   p1d  p1db  delayed phase 1 and its complement: the input switches S1 and the CMFB
+*              transfer switches (about 0.72 pF each)
+*   p2   p2b   phase 2 and its complement: S2, S4, S5 and the CMFB refresh switches (about
+*              0.87 pF each)
 *   vdd vss    supplies
 *
 * Three paths: phi1 -> p1e/p1eb, phi1 -> (delay) -> p1d/p1db, phi2 -> p2/p2b. Each path
@@ -45,18 +47,18 @@ xqa2n qn2 qn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xqa2p qn2 qn1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * ---- p1e pair ----
-* true side: inverter en2 -> et, sized to drive the 10.5 um final gates (fan-out about 4)
+* true side: inverter en2 -> et, sized to drive the 14 um of final gates (fan-out about 5)
 xemn et en2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xemp et en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * complement side: always-on passgate en2 -> ec, same widths as xem so that its resistance
 * and diffusion load give about the inverter's delay (true/complement skew)
 xegn ec vdd en2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xegp ec vss en2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* final inverters on p1e and p1eb: 250 fF of switch gates each, edge about 0.6 ns at ss_cold
-xeftn p1e et vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xeftp p1e et vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xefcn p1eb ec vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xefcp p1eb ec vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* final inverters on p1e and p1eb: 0.36-0.41 pF of switch gates each
+xeftn p1e et vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xeftp p1e et vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xefcn p1eb ec vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xefcp p1eb ec vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- p2 delay: qn2 -> ql0 (starved) -> ql1 (ql1 = qn2, its fall delayed) ----
 * The amplify phase must end after a next stage clocked from the same bench edge has
@@ -73,18 +75,18 @@ xql1n ql1 ql0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xql1p ql1 ql0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * ---- p2 pair ----
-* true side: inverter ql1 -> qt, drives the 12 um final gates (fan-out about 4)
-xqmn qt ql1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqmp qt ql1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* true side: inverter ql1 -> qt, drives the 24 um of final gates (fan-out about 5)
+xqmn qt ql1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqmp qt ql1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
 * complement side: always-on passgate ql1 -> qc, same widths as xqm, matching its delay
-xqgn qc vdd ql1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqgp qc vss ql1 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* final inverters on p2 and p2b: the largest loads, 350 fF each, so the widest drivers;
-* slowest edge of the cell, about 0.7 ns at ss_cold (limit 1.5 ns)
-xqftn p2 qt vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xqftp p2 qt vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xqfcn p2b qc vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xqfcp p2b qc vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xqgn qc vdd ql1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xqgp qc vss ql1 vdd sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
+* final inverters on p2 and p2b: the largest loads, about 0.87 pF each (S4 at 130 um), so
+* the widest drivers; edge about 1.2 ns at ss_cold (limit 1.5 ns)
+xqftn p2 qt vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xqftp p2 qt vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xqfcn p2b qc vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xqfcp p2b qc vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * ---- p1d delay: en2 -> dl0 (starved) -> dl1 (dl1 = en2, delayed) ----
 * starved inverter, the delay of p1d behind p1e: long L = 1.3 at minimum width. The fall of
@@ -102,17 +104,18 @@ xdl1n dl1 dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xdl1p dl1 dl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * ---- p1d pair ----
-* true side: inverter dl1 -> dt, drives the 8.5 um final gates
-xdmn dt dl1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdmp dt dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* true side: inverter dl1 -> dt, drives the 20 um of final gates (fan-out about 5)
+xdmn dt dl1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdmp dt dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * complement side: always-on passgate dl1 -> dc, same widths as xdm, matching its delay
-xdgn dc vdd dl1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdgp dc vss dl1 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* final inverters on p1d and p1db: the smallest loads, 200 fF each
-xdftn p1d dt vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdftp p1d dt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdfcn p1db dc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdfcp p1db dc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdgn dc vdd dl1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdgp dc vss dl1 vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* final inverters on p1d and p1db: about 0.72 pF each (S1 at 75 um, the CMFB transfer
+* switches)
+xdftn p1d dt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdftp p1d dt vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xdfcn p1db dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdfcp p1db dc vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * ---- output lines ----
 * estimate: the line from each final inverter to its row of switches, 15 fF each

@@ -69,8 +69,8 @@ xs3n xn vcmi p1e p1eb vdd vss tgate wn=50 wp=75
 * ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 um, about
 * 0.2 kOhm at the ends but 6.3 kOhm in the dead band near 0.9 V at ss_cold (its row,
 * ron_s4_mid, is pending; settling there meets its limit)
-xs4p bfp voutp p2 p2b vdd vss tgate wn=40 wp=40
-xs4n bfn voutn p2 p2b vdd vss tgate wn=40 wp=40
+xs4p bfp voutp p2 p2b vdd vss tgate wn=130 wp=130
+xs4n bfn voutn p2 p2b vdd vss tgate wn=130 wp=130
 * ---- S5 (not p2): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold). It is
 * held closed until the amplify phase begins (p2b, not p1d), so the outputs cannot run
 * open-loop in the non-overlap gap, when the top plates already float and the switches'

@@ -61,13 +61,14 @@ xm7c o1n vbp d6n vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=5 ad=4.176 as=4.176 
 * 5 fingers of 4.8 um, the unit of their replica in bias (w=9.6 nf=2)
 xm6  d6p cmc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
 xm7  d6n cmc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
-* C1: grounded (to vdd) first-stage capacitance, 4 pF MIM per side; with the
-* common-source gate it sets z = (gm1/C1)(gm2/gmf) and filters first-stage noise. 4 pF,
+* C1: grounded (to vdd) first-stage capacitance, 4.2 pF MIM per side; with the
+* common-source gate it sets z = (gm1/C1)(gm2/gmf) and filters first-stage noise. 4.2 pF,
 * not the first cut's 2.5 pF: the noise at ff_hot fell from 397 to 373 uV and at ss 110 C
-* with low MIM from 424 to 398 uV (design-review LR-7), and z/p2 at ss_cold from 2.6 to
-* 1.75 (row ota_zero_placement)
-xc1p o1p vdd sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xc1n o1n vdd sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* with low MIM from 424 to 398 uV (design-review LR-7, before Cs and Cf grew), and z/p2
+* at ss_cold from 2.6 to 1.9 with the 1.25 pF feedback network (row ota_zero_placement,
+* 1.24-1.93 over the five corners)
+xc1p o1p vdd sky130_fd_pr__cap_mim_m3_1 w=45.7 l=45.7
+xc1n o1n vdd sky130_fd_pr__cap_mim_m3_1 w=45.7 l=45.7
 * S6: o1p-o1n reset in the sampling phase, so every amplify phase starts from one state
 * (DR-5); passes 0.6-1.0 V across the dead band: 80/80 um, about 3 kOhm at ss_cold,
 * tau = Ron C1/2 of about 4 ns, ten of them in the 48 ns phase

@@ -90,7 +90,49 @@ edge, at the end of the sampling phase.
 part (335-378 uV) dominates. C1 up from 2.5 to 4 pF (first-stage noise filtered at z):
 398 and 373 uV. The 360 uV target of every crossing is not reached.
 
+**Noise 398 uV at ss, 110 C with low MIM after C1 went to 4 pF (target 360 uV at every
+crossing).** The amplify-phase part still dominated. Fix: Cs = Cf = 1.25 pF (from 0.75):
+362 uV there, 335 uV at ff_hot; settling at ss_hot moved by 0.4 ns. At 1.5 pF the noise
+reached 351 uV, but the top plates no longer settled at sf 0 C 1.62 V (err_mv 10.5 mV,
+residue 4 mV with S3 unscaled) and the common modes moved 3.7 mV a period at the end of
+the settle bench's warm-up at ss_cold; taken back to 1.25 pF with S1 and S3 scaled by 1.25.
+
+## Layout
+
+**The extracted OTA gave the stage an input offset of 4.8 mV (err_mv 11.6 mV at tt).** The
+clock tracks p1 and p1b ran in the p-side channel only, beside gfp and inp: at the end of
+each sampling phase the clock edges put 3.4 fC more on gfp than on gfn, just as the
+refresh switches froze the feedforward gates. Fix: p1 and p1b on both channels, at the same
+place beside gfp and gfn; the refresh rows on one metal-2 track split into gfp | vff | gfn
+and mirrored about the axis (stacked tracks had put gfn nearer the p1 gate bar). Offset
+0.8 mV, err_mv 2.9 mV at tt on the extracted core.
+
+**First extraction of the OTA: f_u 155 MHz at tt, 134 MHz at ss_hot.** 21.8 fF of wiring
+between o1p and outp, a Miller capacitor: drains beside gate risers, outp's track beside
+o1p's. Fix: sources on the outer columns of each unit, vss between o1 and out in the
+channels, a supply track between signal tracks in each row: 6 fF, f_u 255-327 MHz.
+
+**DRC and LVS of the drawn cells.** Integer division in Tcl (30/4 = 7) cut finger widths;
+stale .mag files in build/layout were loaded under a new drawing (the scripts now delete
+them); guard rings sharing a side overlapped their corner contacts; via1 tiles on the
+generator's 0.23 um metal-1 stripes broke via.5a (a metal-1 pad under each via); an
+off-grid via centre gave a 0.255 um via; the generators' ring contacts of neighbouring
+devices broke mcon.2 (one contact row of the script's own along a shared tap); metal 3
+too near the MIM broke capm.11 (1.2-1.34 um gaps). Each is fixed in layout/ncff_ota.tcl or
+layout/sc_cmfb.tcl with the rule named beside the number.
+
+**The planted layout fault first shorted inn to o1p, then moved the gain by only 0.02-0.2
+%.** A metal-4 strap over the outp track crossed C1's metal-4 run to o1p; moved above it,
+it coupled 2 fF and, being from inn to outp, lowered the gain towards zero error. The
+fault now draws inn as a metal-3 and metal-4 plate over the n-side output rows: 12 fF inn
+to outn, gain error 0.50 % at tt on the extracted core (row 0.4 %).
+
 ## Benches
+
+**benches/ota.sp voided on the extracted OTA ("no such device m.xota.xm12").** It reads
+the feedforward device by name, and extraction renumbers devices. Fix: the OTA's AC
+figures on the extracted netlist come from benches/ota_ext.sp (signoff/ncff_ota.toml);
+ota.sp and its rows that read devices stay on the schematic in signoff/ota_schematic.toml.
 
 **Held-amplify operating point railed (outputs at the supply) with the DC fixtures of
 the plan** (1 TOhm across Cf, 0.1 TOhm top plate to vcmi, control nodes through 1 TOhm).
