@@ -62,13 +62,15 @@ xs2n bsn vcm p2 p2b vdd vss tgate wn=60 wp=0.42
 * sampling phase kicks the top plates by up to 0.25 V, down into the dead band where a
 * PMOS alone (first cut) is 40 kOhm at 0.75 V, sf 0 C: the residue at S3's opening was
 * 10-18 mV and err_mv 42 mV there (design-review LR-1). The NMOS carries the kicked-down
-* side (1 kOhm at 0.75 V), the PMOS the end near vcmi; residue now below 0.1 mV. No
+* side (1 kOhm at 0.75 V), the PMOS the end near vcmi: residue 0.05 mV at ss_cold, 0.6 mV at
+* sf 0 C (err_mv 2.1 mV there). No
 * wider: its diffusion adds to the OTA input capacitance
 xs3p xp vcmi p1e p1eb vdd vss tgate wn=50 wp=75
 xs3n xn vcmi p1e p1eb vdd vss tgate wn=50 wp=75
-* ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 40 and PMOS 40 um, about
-* 0.2 kOhm at the ends but 6.3 kOhm in the dead band near 0.9 V at ss_cold (its row,
-* ron_s4_mid, is pending; settling there meets its limit)
+* ---- S4 (p2): Cf bottom plate to its output, 0.3-1.3 V: NMOS 130 and PMOS 130 um, about
+* 60 Ohm at the ends and 1.96 kOhm in the dead band near 0.9 V at ss_cold (row ron_s4_mid,
+* 2 kOhm; at 40/40 um it was 6.3 kOhm, an 8 ns pole with Cf inside the loop); its
+* diffusion adds about 0.1 pF to each output
 xs4p bfp voutp p2 p2b vdd vss tgate wn=130 wp=130
 xs4n bfn voutn p2 p2b vdd vss tgate wn=130 wp=130
 * ---- S5 (not p2): output short at 0.8 V, NMOS 60 um (about 0.8 kOhm at ss_cold). It is

@@ -11,62 +11,104 @@ left-half-plane zero sits near the output pole; there is no Miller capacitor any
 ## Block diagram
 
 ```
-            p1d           Cs (0.75 pF)   p1e
+            p1d           Cs (1.25 pF)   p1e
  vinp --S1--+-- bsp ------||------+-- xp --S3-- vcmi          outp - outn = +A (inp - inn)
             +-- bfp ------||------+          +-----------------------+
-                          Cf (0.75 pF)       +--> inn          outp  +--+-- voutp -- 1 pF
-   vcm --S2(p2)-- bsp                        |    ncff_ota           |  |
- voutp --S4(p2)-- bfp      (xn side mirrors) +--> inp          outn  +--+-- voutn -- 1 pF
+                          Cf (1.25 pF)       +--> inn          outp  +--+-- voutp -- next stage
+   vcm --S2(p2)-- bsp                        |    ncff_ota           |  |    (1 pF sampler)
+ voutp --S4(p2)-- bfp      (xn side mirrors) +--> inp          outn  +--+-- voutn -- next stage
  S5 (until p2): voutp-voutn                       o1p o1n  cmc1 cmc2 |
                                                   |   |     |    |   |
  sc_cmfb #1: o1p, o1n -> cmc1 (vref vcm1) --------+---+-----+    |   |
  sc_cmfb #2: voutp, voutn -> cmc2 (vref vcm) --------------------+   |
  bias: iref (20 uA) -> vbn vbc vbp vcmi vcm1 vbref1 vbref2 vff ------+
- clkdrv: phi1, phi2 (bench) -> p1e p1d p2 and complements
+ clkdrv: phi1, phi2 (bench) -> p1e p1d p2 and complements; p2 falls late, after a
+         next stage's p1e made from the same edge
 
- ncff_ota: telescopic NMOS pair (cascoded) -> o1 (C1 = 2.5 pF to vdd, S6 reset in p1)
+ ncff_ota: telescopic NMOS pair (cascoded) -> o1 (C1 = 4.2 pF to vdd, S6 reset in p1)
            -> PMOS common source -> outputs, NMOS loads on cmc2
            feedforward NMOS pair on the outputs, gates level-shifted from the inputs
            (0.5 pF, refreshed to vff in p1); off dummies neutralise its Cgd
+ bias:     vbref2 from a 2/5-scale replica of a whole output branch, so the output
+           load's gate balances the branch at every corner
 ```
 
-Cells, one SPICE subcircuit a file in `spice/`: `ncff_ota`, `sc_cmfb` (used twice),
-`bias`, `tgate` (sized per position), `clkdrv`, `caparray` (12 cap_mim_m3_1 units,
-common centroid); `spice/gainstage.spice` wires them.
+Cells, one SPICE subcircuit a file in `spice/` (hand-written, the source of the design,
+each size with its reason): `ncff_ota`, `sc_cmfb` (used twice), `bias`, `tgate` (sized per
+position), `clkdrv`, `caparray` (12 cap_mim_m3_1 units, common centroid);
+`spice/gainstage.spice` wires them.
+
+## Layout
+
+The core is drawn by one Magic Tcl script a cell, from the kit's device generators
+(`make layout`, into `build/layout/`; GDS and extraction are never committed):
+
+| cell | script | size | picture |
+|---|---|---|---|
+| ncff_ota (with its S6 and refresh switches, C1 and the level-shift capacitors) | `layout/ncff_ota.tcl` | 19,149 um^2 | `docs/ncff_ota_layout.png` |
+| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,193 um^2 | `docs/sc_cmfb_layout.png` |
+
+Each has a configuration of kind analog (`signoff/ncff_ota.toml`, `signoff/sc_cmfb.toml`:
+KLayout and Magic DRC, LVS with netgen, one row on the block alone, on its extracted
+netlist). `signoff/gainstage.toml` simulates the stage with both cells extracted; the
+other cells (bias, clkdrv, caparray, the stage's switches) are simulated from their
+schematics with estimated wire loads. `make pex SIM=settle` runs one bench on the
+extracted core in plain ngspice. The areas are those signoff printed in the run named
+under Results.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and
-estimated wire loads; no layout is drawn yet), in the run `signoff run
-signoff/gainstage.toml` at the five corners of the specification's lock (tt; ss 1.62 V
-at 0 and 110 C; ff 1.98 V at 0 and 110 C); the worst corner is named.
+Figures from `.ci/run` (`make test`) on a clean clone at commit 76a9fb7 (later commits
+move the OTA block benches' shared circuit into one file, tighten the S1 row to 3.6 kOhm
+and touch documents; no circuit changed), run `signoff run signoff/gainstage.toml` at the five corners of the
+specification's lock (tt; ss 1.62 V at 0 and 110 C; ff 1.98 V at 0 and 110 C). Netlists:
+**extracted** ncff_ota and sc_cmfb (drawn by `make layout`, capacitance extracted by
+Magic), with bias, clkdrv, caparray and the stage's switches from their schematics
+(signoff's table words this "on the schematic", since some cells have no layout). The
+worst corner is named.
 
-| row | limit | worst figure (schematic) | corner |
+| row | limit | worst figure (extracted core) | corner |
 |---|---|---|---|
-| function at typical: worst output error of 12 samples | <= 5 mV | 0.37 mV | tt |
-| function at every corner | <= 5 mV | 0.83 mV | ss_hot |
-| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 21.0 ns | ss_cold |
-| gain error | <= 0.4 % | 0.075 % | ss_hot |
-| phase margin, differential | >= 55 deg | 72.4 deg | ss_cold |
-| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 86.9 deg | ff_cold |
-| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 394 uV | ff_hot |
-| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 43.9 dB | ss_hot |
-| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.37 mV | ff_hot |
-| supply current | <= 3 mA | 0.93 mA | tt |
+| function at typical: worst held output error of 12 samples | <= 5 mV | 1.66 mV | tt |
+| function at every corner | <= 5 mV | 2.68 mV | ff_hot |
+| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 29.0 ns | ss_cold |
+| gain error | <= 0.4 % | 0.158 % | ff_hot |
+| phase margin, differential | >= 55 deg | 74.9 deg | tt |
+| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 87.3 deg | ff_cold |
+| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 323 uV | ff_hot |
+| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 44.4 dB | ss_hot |
+| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.38 mV | ff_hot |
+| supply current | <= 3 mA | 1.51 mA | tt |
 | model against transistors, settling | <= 15 % | not built | |
-| stretch: settling in 30 ns | <= 30 ns | 21.0 ns | ss_cold |
-| stretch: settling with 2 pF loads | <= 40 ns | 28.5 ns | ss_hot |
+| stretch: settling in 30 ns | <= 30 ns | 29.0 ns | ss_cold |
+| stretch: settling with 2 pF loads | <= 40 ns | 44.5 ns (missed) | ss_hot |
 
-The project's own rows (OTA signs, zero placement, output pole, unity-gain frequency,
-feedforward saturation at a 0.3 V output, switch resistances, clock margins) are in
-`signoff/gainstage.toml`; those not met yet, and every part of the specification not
-built yet (model, layout, extraction, load sweep, datasheet, planted faults), are listed
-with their figures and reasons in `signoff/pending`.
+Project rows in the same run (extracted core): top-plate residue 0.052 mV (limit 0.25,
+ss_cold); hand-off margin to a next stage 0.46 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.2 ns
+(<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead band 1.96 kOhm (ss_cold); clock margins
+0.79 and 0.93 ns. Missed and on `signoff/pending`: the common modes at period 8 after the
+supply ramp (output -35.6 mV at ff_cold, o1 +12.2 mV, limit +-10 mV) and the output
+common mode on 30 mismatch samples (-41.1 mV on one sample at ss_cold, limit +-30 mV).
+
+The drawn cells alone (their own configurations, same run): ncff_ota passes DRC, LVS and
+its row (f_u 180-290 MHz extracted, limit 150 MHz; 19,149 um^2); sc_cmfb passes DRC and
+LVS, and its law row misses at ff_hot (9.0 mV, limit 5 mV; 1,193 um^2). The OTA's design
+rows on its schematic (`signoff/ota_schematic.toml`): zero placement z/p2 1.24-1.93
+(1.1-2), f_u 212-327 MHz, saturation margins at ss_cold 80-600 mV (each device of the
+signal path, outputs at 0.3 and 1.3 V for the output devices); f_p2 18.8 MHz at ss_hot
+misses its 30 MHz (pending).
+
+Crossings of the ranges that the lock does not hold (sf, fs, ss and ff at both supplies
+and passive corners, tt at 1.62 V) are in `docs/corners-extra.md`, from the schematic:
+`make sim CORNER=sf TEMP=0 VDD=1.62` reads err_mv 2.1 mV; the noise is at most 341 uV
+at every crossing. Everything not met or not built is listed with its figure and reason
+in `signoff/pending`.
+
 
 ## Set-up
 
-Needs ngspice 45, tclsh with tcltest, GNU make, the SKY130 kit (sky130A) under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make sim` and
+Needs ngspice 45, tclsh with tcltest, GNU make, Magic, netgen and KLayout, the SKY130 kit
+(sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make sim` and
 `make corners-extra` also need Python 3.11 or later (tomllib, standard library only).
 Two commands:
 
@@ -82,7 +124,9 @@ make sim                                  # the stage bench at tt, 27 C, 1.8 V
 make sim CORNER=ss TEMP=0 VDD=1.62        # any corner (tt ss ff sf fs), temperature, supply
 make sim BENCH=noise CORNER=sf TEMP=110 VDD=1.98 RC=nom   # any bench, passives low/nom/high
 make corners-extra                        # block benches at 22 crossings -> docs/corners-extra.md
-make test                                 # measurement tests, signoff run, pending list
+make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
+make pex SIM=settle                       # one bench with the extracted core
+make test                                 # layouts, measurement tests, signoff run, pending list
 ```
 
 `make sim` runs one `[[bench]]` of `signoff/gainstage.toml` (default `stage`) in plain
@@ -97,22 +141,29 @@ takes `build/extracted/ncff_ota.spice` and `sc_cmfb.spice`, from `signoff extrac
 place of the schematics and fails if either is missing). `make corners-extra` runs the
 stage, settle, noise, OTA, switch, clock-driver and CMFB benches at 22 crossings of the
 specification's ranges (four ngspice runs at once) and rewrites `docs/corners-extra.md`.
-`make test` runs the tcltest suite of the Tcl
-measurements in `meas/` (`tests/`), then `signoff run` on every configuration in
-`signoff/`, then prints `signoff/pending`. CI (`.ci/run`) calls `make test`.
+`make test` draws the layouts, runs the tcltest suite of the Tcl measurements in `meas/`
+(`tests/`), then `signoff run` on every configuration in `signoff/`, then prints
+`signoff/pending`. CI (`.ci/run`) calls `make test`.
 
 ## Sign-off
 
 `signoff` (see `signoff help`) judges the project: its last line says the verdict, and
 only `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the
-verdict is `SIGNOFF OPEN`. A single bench can be run while designing with
+verdict is `SIGNOFF OPEN`. The configurations: `signoff/gainstage.toml` (the locked
+limits, every binding row, the stage with the extracted core, the planted faults),
+`signoff/ota_schematic.toml` (the OTA's design rows that read devices by name, on its
+schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells). A single bench can be run while designing with
 `signoff sim signoff/gainstage.toml BENCH --corner CORNER`.
 
 ## Layout of the repository
 
 - `spice/` cells and the stage; `benches/` plain ngspice decks (stage, settle, gain,
-  loop, noise, psrr, offset, current; the OTA, switch and clock-driver block benches;
-  shared sources in `clocked.inc` and the held-amplify fixtures in `held_p2.inc`)
+  loop, noise, psrr, offset, current; the OTA, CMFB, switch and clock-driver block
+  benches; shared sources in `clocked.inc`, the next stage's sampler in
+  `next_stage.inc`, the held-amplify fixtures in `held_p2.inc`)
+- `layout/` the Magic Tcl scripts of the drawn cells; `scripts/layout.sh` runs them,
+  `scripts/layout_png.py` makes the pictures in `docs/`
+- `tests/faults/` the planted faults (patches applied by signoff to a copy)
 - `meas/` Tcl measurements (raw-file reader, settling, gain, doublet) used by the
   benches' post scripts; `tests/` their tcltest suite, inputs in `tests/cases/`
 - `signoff/` the configuration, the copy of the locked limits, the pending list
