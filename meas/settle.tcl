@@ -87,7 +87,12 @@ proc settle::settle_ns {t v t_edge t_end step tol {t_reset ""} {vf_expect ""} {f
     for {set j [expr {[llength $tw] - 1}]} {$j >= 0} {incr j -1} {
         if {abs([lindex $vw $j] - $vf) > $tol} { set k $j; break }
     }
-    # k >= 0 always here: the first point (v0) is outside the band
+    # the window's first point is the trace at the edge: inside the band means the step
+    # was made between the reset level and the edge, before the phase began
+    if {$k < 0} {
+        return -code error [format "settle: trace already within tol (%g V) of its final\
+            value %g V at the edge %g s: the step finished before the edge" $tol $vf $t_edge]
+    }
     if {$k >= [llength $tw] - 2} {
         return -code error [format "settle: not settled: still outside tol (%g V) at\
             %g s, the last sample before the window end %g s" \

@@ -112,4 +112,16 @@ test settle-3.8 {bad arguments: tol, step, window, a non-number} -body {
     set r
 } -match glob -result {1 {settle: tol must be positive, got 0} 1 {settle: step must not be zero} 1 {settle: window end 10e-9 is not after the edge 60e-9} 1 {settle: step is not a number: "one"} 1 {wave::at: time 70e-9 outside the trace*}}
 
+test settle-9.1 {a step made between the reset level and the edge: refused, not 0 ns} -body {
+    # 0 V until 8 ns, +1 V from 9 ns on; reset level read at 5 ns, edge at 10 ns
+    set t {}; set v {}
+    for {set i 0} {$i <= 60} {incr i} {
+        lappend t [expr {$i * 1e-9}]
+        lappend v [expr {$i < 9 ? 0.0 : 1.0}]
+    }
+    list [catch {settle::settle_ns $t $v 10e-9 60e-9 1.0 1e-3 5e-9} msg] \
+        [string match "settle: trace already within tol*before the edge" $msg]
+} -result {1 1}
+
+
 cleanupTests
