@@ -40,19 +40,10 @@ rphi2 phi2s phi2 50
 * the period, read back by the control block
 vper tper 0 {1/fclk}
 
-xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
-* the next stage's clock driver: its sampling phase is this stage's amplify phase
-xnext phi2 phi1 n1e n1eb n1d n1db n2 n2b vdd 0 clkdrv
-cn1e n1e 0 360f
-cn1eb n1eb 0 410f
-cn1d n1d 0 720f
-cn1db n1db 0 720f
-cn2 n2 0 860f
-cn2b n2b 0 870f
-
 * switch gate loads per output, from the stage's switch widths (spice/gainstage.spice,
 * spice/ncff_ota.spice, spice/sc_cmfb.spice) at about 1.8 fF per um of gate (W L Cox and
 * both overlaps at L = 0.15 um); the cell holds its own estimate of the lines to them
+.subckt swloads p1e p1eb p1d p1db p2 p2b
 * p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8 um; p1eb: S3 PMOS 2 x 75, S6 80 um
 cp1e p1e 0 360f
 cp1eb p1eb 0 410f
@@ -63,6 +54,14 @@ cp1db p1db 0 720f
 * S5 60 um
 cp2 p2 0 860f
 cp2b p2b 0 870f
+.ends swloads
+
+xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
+xld p1e p1eb p1d p1db p2 p2b swloads
+* the next stage's clock driver, loaded alike: its sampling phase is this stage's
+* amplify phase
+xnext phi2 phi1 n1e n1eb n1d n1db n2 n2b vdd 0 clkdrv
+xnld n1e n1eb n1d n1db n2 n2b swloads
 
 .tran 5p {3/fclk}
 

@@ -2,8 +2,9 @@ gain bench: gain error from the full-scale transfer slope, at nominal capacitor 
 *
 * Figure: gain_err_pct = |slope/2 - 1| * 100, slope of the least-squares line through
 * the 12 pairs (input at the phi1 falling edge, output as held by the next stage's
-* sampler at its p1e falling edge, benches/next_stage.inc) by meas/measure.tcl gain in the bench's post script. The MIM units are at the
-* corner's nominal value (no mismatch sample).
+* sampler at its p1e falling edge, benches/next_stage.inc) by meas/measure.tcl gain in
+* the bench's post script. The MIM units are at the corner's nominal value (no mismatch
+* sample).
 * Sources, clocks and the input sequence: benches/clocked.inc (architecture.md section 5).
 
 .include spice/gainstage.spice

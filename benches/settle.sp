@@ -17,8 +17,9 @@ settle bench: settling of the 1 V output steps, 0 -> +1 V and 0 -> -1 V, to 1 mV
 * ramp); otherwise the deck prints no figure and exits 1.
 * The measure (meas/measure.tcl settle) takes the step from the reset level 3 ns before
 * the phi2 edge (the end of the sampling phase, before the top plates float: in the 2 ns
-* gap the OTA already pulls 50-100 mV across S5 at fs 0 C, which is part of the step), and fails unless the final value lies within 0.5 % of twice the input
-* sampled at the phi1 falling edge before it (LR-3).
+* gap the OTA already pulls 50-100 mV across S5 at fs 0 C, which is part of the step),
+* and fails unless the final value lies within 0.5 % of twice the input sampled at the
+* phi1 falling edge before it (LR-3).
 * Sources (architecture.md section 5): supply through 0.5 Ohm, ramped from 0 in 100 ns;
 * input through 100 Ohm a side with 1 ns edges; clocks 0 -> vdd, 0.5 ns edges, 50 Ohm;
 * iref 20 uA with 1 MOhm beside it; vcm through 50 Ohm.
