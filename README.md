@@ -58,8 +58,8 @@ under Results.
 
 ## Results
 
-Figures from `.ci/run` (`make test`) on a clean clone at commit 2b569a5 (the same figures
-as its first run at 76a9fb7; only documents changed after it), run `signoff run signoff/gainstage.toml` at the five corners of the
+Figures from `.ci/run` (`make test`) on a clean clone at commit 52d8eb7 (the same figures
+as its runs at 76a9fb7 and 2b569a5), run `signoff run signoff/gainstage.toml` at the five corners of the
 specification's lock (tt; ss 1.62 V at 0 and 110 C; ff 1.98 V at 0 and 110 C). Netlists:
 **extracted** ncff_ota and sc_cmfb (drawn by `make layout`, capacitance extracted by
 Magic), with bias, clkdrv, caparray and the stage's switches from their schematics
