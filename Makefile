@@ -26,7 +26,7 @@ sim:
 	@python3 scripts/sim.py --bench '$(BENCH)' --corner '$(CORNER)' --temp '$(TEMP)' \
 	  --vdd '$(VDD)' --rc '$(RC)' --extracted '$(EXTRACTED)' --config '$(CONFIG)'
 
-# writes docs/corners-extra.md (4 ngspice runs at once, one thread each)
+# writes doc/corners-extra.md (4 ngspice runs at once, one thread each)
 corners-extra:
 	@python3 scripts/corners_extra.py
 

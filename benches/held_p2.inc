@@ -10,7 +10,7 @@
 * DC fixtures (bench only, none is part of the IP): each is a law of the clocked
 * steady state, applied through a 1e12 H inductor, so it fixes the DC operating point
 * and is an open circuit above 1 Hz (6 TOhm at 1 Hz). Resistive fixtures of 0.1-1 TOhm
-* lose to the off switches' leakage and to the simulator's gmin (docs/failures.md).
+* lose to the off switches' leakage and to the simulator's gmin (doc/failures.md).
 *   top plates: xp = vcmi + (voutp - voutn)/4 and xn = vcmi - (voutp - voutn)/4, the
 *     feedback factor Cf/(Cs + Cf) = 1/2 of the stage at DC, so that the output offset
 *     is about twice the input offset, as in the clocked stage; the term is clamped

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """corners_extra.py - each block's shortest bench at the crossings of the specification's
-ranges, in plain ngspice (scripts/sim.py runs each one), recorded in docs/corners-extra.md.
+ranges, in plain ngspice (scripts/sim.py runs each one), recorded in doc/corners-extra.md.
 
     python3 scripts/corners_extra.py        (make corners-extra)
 
@@ -51,7 +51,7 @@ CONDITIONS = (
 )
 
 WORKERS = 4
-RECORD = "docs/corners-extra.md"
+RECORD = "doc/corners-extra.md"
 # what the runs read: compared before and after, so that a record never hides netlists or
 # benches that changed while it ran
 INPUTS = ["spice/*", "benches/*", "meas/*", "signoff/*.toml", "scripts/sim.py", "scripts/corners_extra.py"]

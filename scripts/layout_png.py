@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """layout_png.py CELL [OUT.png] [WIDTH] - a picture of a drawn cell's layout.
 
-Reads build/layout/CELL.gds (written by `make layout`) and writes docs/CELL_layout.png,
-the docs' generated picture of the cell (this script is its generator). Draws the SKY130
+Reads build/layout/CELL.gds (written by `make layout`) and writes doc/CELL_layout.png,
+the cell's generated picture (this script is its generator). Draws the SKY130
 layers that tell the floor plan: wells, diffusion, poly, local interconnect, metals 1-4
 and the MIM capacitor layer, each as a translucent fill, with the port labels.
 Runs under KLayout's Python module: $PYTHON_EXE scripts/layout_png.py CELL.
@@ -35,7 +35,7 @@ def main():
     cell = sys.argv[1]
     root = pathlib.Path(__file__).resolve().parent.parent
     gds = root / "build" / "layout" / f"{cell}.gds"
-    out = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else root / "docs" / f"{cell}_layout.png"
+    out = pathlib.Path(sys.argv[2]) if len(sys.argv) > 2 else root / "doc" / f"{cell}_layout.png"
     width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
     if not gds.exists():
         sys.exit(f"layout_png.py: no {gds.relative_to(root)}; run make layout first")

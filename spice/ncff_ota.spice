@@ -86,7 +86,7 @@ xm9  outn o1n vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.2 nf=15 ad=38.667 as=38.
 * 5 fingers of 4 um, the width of their replica in bias (vbref2). An error in the
 * common source's current (o1 common mode times its gm, about 5 uA/mV) moves the output
 * common mode by the error over this device's gm; 200 uA here would halve that but
-* raise the output-node noise past the limit at 110 C (docs/failures.md)
+* raise the output-node noise past the limit at 110 C (doc/failures.md)
 xm10 outp cmc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xm11 outn cmc2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 

@@ -45,8 +45,8 @@ The core is drawn by one Magic Tcl script a cell, from the kit's device generato
 
 | cell | script | size | picture |
 |---|---|---|---|
-| ncff_ota (with its S6 and refresh switches, C1 and the level-shift capacitors) | `layout/ncff_ota.tcl` | 19,149 um^2 | `docs/ncff_ota_layout.png` |
-| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,193 um^2 | `docs/sc_cmfb_layout.png` |
+| ncff_ota (with its S6 and refresh switches, C1 and the level-shift capacitors) | `layout/ncff_ota.tcl` | 19,149 um^2 | `doc/ncff_ota_layout.png` |
+| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,193 um^2 | `doc/sc_cmfb_layout.png` |
 
 Each has a configuration of kind analog (`signoff/ncff_ota.toml`, `signoff/sc_cmfb.toml`:
 KLayout and Magic DRC, LVS with netgen, one row on the block alone, on its extracted
@@ -98,7 +98,7 @@ signal path, outputs at 0.3 and 1.3 V for the output devices); f_p2 18.8 MHz at 
 misses its 30 MHz (pending).
 
 Crossings of the ranges that the lock does not hold (sf, fs, ss and ff at both supplies
-and passive corners, tt at 1.62 V) are in `docs/corners-extra.md`, from the schematic:
+and passive corners, tt at 1.62 V) are in `doc/corners-extra.md`, from the schematic:
 `make sim CORNER=sf TEMP=0 VDD=1.62` reads err_mv 2.1 mV; the noise is at most 341 uV
 at every crossing. Everything not met or not built is listed with its figure and reason
 in `signoff/pending`.
@@ -122,7 +122,7 @@ export PDK_ROOT=/path/to/the/folder/holding/sky130A
 make sim                                  # the stage bench at tt, 27 C, 1.8 V
 make sim CORNER=ss TEMP=0 VDD=1.62        # any corner (tt ss ff sf fs), temperature, supply
 make sim BENCH=noise CORNER=sf TEMP=110 VDD=1.98 RC=nom   # any bench, passives low/nom/high
-make corners-extra                        # block benches at 22 crossings -> docs/corners-extra.md
+make corners-extra                        # block benches at 22 crossings -> doc/corners-extra.md
 make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
 make pex SIM=settle                       # one bench with the extracted core
 make test                                 # layouts, measurement tests, signoff run, pending list
@@ -139,7 +139,7 @@ folder `build/sim/BENCH_CORNER_TEMP_VDD_RC/` (`_ext` appended with `EXTRACTED=1`
 takes `build/extracted/ncff_ota.spice` and `sc_cmfb.spice`, from `signoff extract`, in
 place of the schematics and fails if either is missing). `make corners-extra` runs the
 stage, settle, noise, OTA, switch, clock-driver and CMFB benches at 22 crossings of the
-specification's ranges (four ngspice runs at once) and rewrites `docs/corners-extra.md`.
+specification's ranges (four ngspice runs at once) and rewrites `doc/corners-extra.md`.
 `make test` draws the layouts, runs the tcltest suite of the Tcl measurements in `meas/`
 (`tests/`), then `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`. CI (`.ci/run`) calls `make test`.
@@ -161,12 +161,12 @@ schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells)
   benches; shared sources in `clocked.inc`, the next stage's sampler in
   `next_stage.inc`, the held-amplify fixtures in `held_p2.inc`)
 - `layout/` the Magic Tcl scripts of the drawn cells; `scripts/layout.sh` runs them,
-  `scripts/layout_png.py` makes the pictures in `docs/`
+  `scripts/layout_png.py` makes the pictures in `doc/`
 - `tests/faults/` the planted faults (patches applied by signoff to a copy)
 - `meas/` Tcl measurements (raw-file reader, settling, gain, doublet) used by the
   benches' post scripts; `tests/` their tcltest suite, inputs in `tests/cases/`
 - `signoff/` the configuration, the copy of the locked limits, the pending list
-- `docs/review.md` the review table (each design-review finding and what answers it);
-  `docs/failures.md` design failures met, with cause and fix
+- `doc/review.md` the review table (each design-review finding and what answers it);
+  `doc/failures.md` design failures met, with cause and fix
 - `scripts/sim.py` one bench at one condition for `make sim`; `scripts/corners_extra.py`
-  the crossings for `make corners-extra`, recorded in `docs/corners-extra.md`
+  the crossings for `make corners-extra`, recorded in `doc/corners-extra.md`
