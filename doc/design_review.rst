@@ -1,0 +1,289 @@
+Design review table
+===================
+
+Each finding of the design reviews, its severity, the fix (or the reason for none) and the
+test or run that covers it. The findings come from four readings: DR-1 to DR-13, the review
+of the plan before any circuit (design-review.md, beside the specification); case 1 of the
+second review, from reading the plan again; LR-1 to LR-8, the review of the first landed
+stage (schematic, every block as transistors); XR-1 to XR-4, the review of the stage with
+ncff_ota and sc_cmfb drawn and extracted.
+
+Severity:
+
+- **high**: a binding row fails, or is judged on a wrong figure (a meaningless operating
+  point, a wrong step, a netlist that leaves out what the row is about);
+- **medium**: a margin, a stretch row or a project row (a design target beside the locked
+  rows) fails or is missing;
+- **low**: a record or documentation is wrong or missing.
+
+Runs named below:
+
+- *signoff run*: ``signoff run signoff/gainstage.toml`` at the five corners of the lock,
+  with ncff_ota and sc_cmfb extracted from their layouts and the other cells from their
+  schematics; the OTA's design rows run on its schematic in ``signoff/ota_schematic.toml``,
+  the CMFB cell's row on its extracted netlist in ``signoff/sc_cmfb.toml``.
+- *make sim*: one bench at one condition through ``signoff sim`` on a one-corner
+  configuration (schematic); *make corners-extra*: the same at 22 crossings of the
+  specification's ranges, recorded in ``doc/corners-extra.md``.
+- *make test*: the tcltest suite of ``meas/`` (``tests/``), then signoff run on every
+  configuration.
+
+A fix or covering run still to come reads **open**, with what the finding needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 31 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - p2, typical: the stage latches to the rails; the first diagram wired the top plate
+       xp to the OTA's non-inverting input while Cf returns voutp to xp (loop gain +beta A0).
+     - high
+     - xp wired to inn and xn to inp in ``spice/gainstage.spice``; ``benches/ota.sp``
+       prints the sign of A0 and of the feedforward gain.
+     - Rows ota_a0_sign and ota_ff_sign (min +1, ``signoff/ota_schematic.toml``) and
+       function_tt (stage bench); signoff run, every lock corner.
+   * - DR-2
+     - Loop, noise and psrr benches, any corner: figures from a meaningless operating point
+       (with the switches held in p2 the top plates, cmc1 and cmc2 have no DC path).
+     - high
+     - ``benches/held_p2.inc``: DC fixtures as steady-state laws through 1e12 H inductors
+       (not the plan's 0.1-1 TOhm, which lose to leakage and gmin: ``doc/failures.md``);
+       it checks the operating point for the loop, noise and psrr decks (\|vod\| < 60 mV,
+       both common modes within 0.1 V) and no figure is printed otherwise.
+     - Loop, noise and psrr benches (rows pm_diff, pm_cm, noise, psrr); signoff run, every
+       lock corner.
+   * - DR-3
+     - Gain and stage rows, typical: gain 0.5-1.4 % low; each feedforward device's Cgd lies
+       in parallel with Cf.
+     - high
+     - Off dummies xmnn and xmnp in ``spice/ncff_ota.spice`` (two overlaps of half the
+       device's width, drain and source on the opposite output).
+     - Row gain_error (gain bench); signoff run, every lock corner. The dummy's capacitance
+       over the swing is not shown alone.
+   * - DR-4
+     - Settle row measured on a 0.5 V move: the output is reset every p1, so the OTA moved
+       0 to +-0.5 V only.
+     - high
+     - ``benches/settle.sp`` measures the steps the stage makes, 0 to +1 V and 0 to -1 V,
+       one settle_ns each.
+     - Row settle; signoff run, every lock corner.
+   * - DR-5
+     - Settle at ss_hot: 0.7-3 mV left at 36 ns; the first-stage outputs kept the previous
+       sample while the outputs were reset.
+     - high
+     - S6 in ``spice/ncff_ota.spice`` shorts o1p-o1n in p1; S5 holds the outputs until p2.
+     - Stage and settle benches (rows function, settle); signoff run, every lock corner.
+       The model's zero state comes with the model (not built: ``signoff/pending``).
+   * - DR-6
+     - Settle at ss_hot: 40-47 ns; the budget treated (p2, z) as a doublet far below the
+       main pole.
+     - high
+     - Budget from the exact closed-loop quadratic; ``benches/ota.sp`` prints fz_mhz,
+       fp2_mhz, fu_mhz, z_over_p2 and the closed-loop roots (or wn and zeta). p2 and z
+       come from a least-squares fit written in the deck, which has no test case of its
+       own.
+     - Rows ota_zero_placement (1.1-2), ota_fp2 (>= 30 MHz), ota_fu (>= 150 MHz); signoff
+       run of ``signoff/ota_schematic.toml``, every lock corner. f_p2 misses at ss and tt
+       (``signoff/pending``). The 1-2 pF load range is XR-2's (open).
+   * - DR-7
+     - Noise at 110 C: about 420 uV; the budget left out the output-node devices, the
+       switches and the top-plate parasitic.
+     - high
+     - ``benches/noise.sp``: .noise of the held stage plus kT/C with the corner's MIM value
+       and temperature; C1 and Cs = Cf raised (LR-7).
+     - Row noise; signoff run, every lock corner. The top-plate parasitic is the plan's
+       0.2 pF bound, not measured.
+   * - DR-8
+     - The worst noise case never simulated: the lock paired 110 C with high MIM values
+       only; sf and fs clock skew were in no corner.
+     - high
+     - Fifth lock corner ff_hot (ff, 1.98 V, 110 C, low R and C); ``make corners-extra``
+       runs the stage, settle, noise, OTA, switch, clock-driver and CMFB benches at 22
+       crossings that the lock does not hold.
+     - make corners-extra, record ``doc/corners-extra.md`` (schematic): misses and refused
+       runs at its top and in ``signoff/pending`` (corners-extra).
+   * - DR-9
+     - Gain row, every corner: A0 about 45-52 dB from an uncascoded long-L first stage.
+     - high
+     - Telescopic (cascoded) first stage in ``spice/ncff_ota.spice``, PMOS common-source
+       second stage.
+     - Row gain_error; signoff run, every lock corner. a0_db printed by ``benches/ota.sp``
+       (no row).
+   * - DR-10
+     - Function and settle at ss_cold, 1.62 V: the switches are 4-10 times weaker at 0.8 V.
+     - high
+     - ``benches/tgate_ron.sp``: Ron against the passed level for each position at the
+       stage's sizes; each switch sized for its own level; vcmi about 1.0 V from bias.
+     - Rows ron_s1 and ron_s4_mid; signoff run, every lock corner.
+   * - DR-11
+     - Gain and settle at full scale: the feedforward pair in triode with the output at
+       0.3 V.
+     - high
+     - Feedforward gates fed through level-shift capacitors refreshed to vff in p1
+       (``spice/ncff_ota.spice``).
+     - Row ota_ff_saturated (ff_sat_margin_mv from ``benches/ota.sp`` with outp at 0.3 V);
+       signoff run of ``signoff/ota_schematic.toml``, every lock corner.
+   * - DR-12
+     - Settle or function row passing on a dead stage: a trace that never leaves the band
+       gives 0 ns; no check of step size or sign; too few samples still give a number.
+     - high
+     - ``meas/settle.tcl`` refuses a flat trace, a wrong sign, a step off its size (now
+       0.5 % of twice the sampled input, LR-3), a step finished before the edge and too few
+       samples; err needs exactly 12 edges.
+     - ``tests/settle.test`` and ``tests/measure.test``; make test.
+   * - DR-13
+     - Stretch row settle_2x_load at ss_hot: about 36 ns linear plus slew; C_Leff grows to
+       2.6 pF while z stays.
+     - medium
+     - None in the circuit: a stretch row, printed, gating nothing; where the load breaks
+       40 ns is XR-2's load sweep (open).
+     - Row settle_2x_load; signoff run, every lock corner.
+   * - Case 1 (second review)
+     - The binding rows were judged on the schematic stage: wiring capacitance of the drawn
+       OTA (for example 3 fF from inn to outp, in parallel with Cf) would escape them.
+     - high
+     - ``layout/ncff_ota.tcl`` and ``layout/sc_cmfb.tcl`` (``make layout``);
+       ``signoff/gainstage.toml`` gives both cells their layout key, so every bench of the
+       stage runs on their extracted netlists and fails if a layout is missing; the planted
+       layout fault inn_over_outn (12 fF from inn to outn) must fail gain_error.
+     - signoff run (extracted core), with the fault inn_over_outn. The first extraction
+       showed a 4.8 mV input offset from the clock tracks, mended in the layout
+       (``doc/failures.md``). ``make pex SIM=settle`` runs one bench on the extracted core.
+   * - LR-1
+     - sf, 0 C, 1.62 V: err_mv 42 mV, gain error 3.7 %; S3 (PMOS only) sat in its dead band
+       and the top plates were not settled when it opened; vcmi recovered with tau about
+       20 ns.
+     - high
+     - S3 a full tgate (NMOS for the kicked-down side, PMOS near vcmi; 50/75 um for
+       Cs = Cf = 1.25 pF); vcmi from three mirror units into a 2.6 um diode (three times
+       the gm, so it recovers inside the phase); the stage bench prints residue_mv, the top
+       plates' differential residue 0.5 ns before S3 opens.
+     - Rows residue (0.25 mV) and function; signoff run, every lock corner (0.05 mV worst
+       residue, ss_cold). ``make sim CORNER=sf TEMP=0 VDD=1.62`` (schematic): err_mv
+       2.061 mV (limit 5), residue 0.581 mV there (the residue row is judged at the lock
+       corners); the first cut read 42 mV and 9.6 mV.
+   * - LR-2
+     - ss_cold: output common mode 1.2 V at 0.55 us, still 20 mV high after 17 periods;
+       at sf and fs cold it collapsed to 0-0.3 V for 200-400 ns after the supply ramp;
+       sc_cmfb's minimum tgates sat in the dead band.
+     - high
+     - sc_cmfb switches 12/12 um tgates; injection dummies on ctl; the offset bench prints
+       cm_out_mv and cm_o1_mv at period 8; sc_cmfb's own block bench ``benches/cmfb.sp``.
+     - Row cmfb_ron_cr (Ron Cr <= 5 ns over 0.4-1.3 V, ``benches/tgate_ron.sp``): met,
+       4.2 ns at ss_cold. Rows startup_cm_out, startup_cm_o1 (+-10 mV, every lock corner)
+       and cmfb_law (``signoff/sc_cmfb.toml``) miss: ``signoff/pending``, with figures and
+       three attempts.
+   * - LR-3
+     - ss_cold settle: the +1 V step ended at 0.979 V (the common source in triode) and
+       21.0 ns was printed; fs_cold refused on a -0.1 V kick at the edge.
+     - high
+     - ``meas/settle.tcl`` and ``measure.tcl settle``: the step is taken from the reset
+       level 3 ns before the edge (--reset), and its final value must lie within 0.5 % of
+       twice the input sampled at the phi1 edge; ``benches/settle.sp`` warms up 10 periods
+       and exits 1 unless both common modes moved less than 3 mV over the last one.
+     - tcltest cases measure-1.13 to 1.19 (``tests/cases/final.raw``: a 2 % short step
+       fails, a kicked step is measured from the reset level, 28.01 ns); make test.
+       Settle at fs, 0 C, 1.62 V now measured (21.4 and 22.4 ns).
+   * - LR-4
+     - Stage bench with a next stage clocked from phi2, ss_cold: the output moved 16-17 mV
+       before the next stage's S3 opened (a race of about 0.1 ns).
+     - high
+     - clkdrv delays the fall of p2 (starved inverter, L 0.8 um) behind a next stage's
+       p1e; ``benches/clkdrv.sp`` clocks a second clkdrv as the next stage and prints
+       handoff_margin_ns; every clocked bench loads the outputs with the next stage's
+       sampler (``benches/next_stage.inc``), and err_mv and gain read what it holds at its
+       p1e edge.
+     - Row handoff_margin (>= 0.3 ns); signoff run, every lock corner. ``make sim
+       BENCH=clkdrv``: 0.46 ns at ff_cold to 1.02 ns at ss_hot, with the bench's loads from
+       the switch widths. The planted fault p2_delay_minimum (``signoff/gainstage.toml``)
+       aims at this row.
+   * - LR-5
+     - Held amplify, linearised mismatch: the NMOS load carried 73.5 uA, not 100, with
+       sigma about 24 uA; the output CMFB lost its only actuator at about 3 sigma.
+     - medium
+     - vbref2 from a 2/5-scale replica of a whole output branch (common source,
+       feedforward device, load); vff replica at full size (10 fingers); vcm1 replica at
+       five fingers.
+     - Row cm_mismatch (output CM within 30 mV of vcm at period 8 on each of 30 samples at
+       ss_cold and ss_hot, offset bench): misses (``signoff/pending``). Held-amplify output
+       CM within 3 mV of vcm at the corners and sf/fs 0 C (was -107 to +7 mV); the psrr
+       run's 150 mismatch samples all hold their operating point.
+   * - LR-6
+     - ss_cold: input pair Vds about 0.105 V against Vdsat about 0.13 V; vbc left the pair
+       at the edge of triode.
+     - medium
+     - Mirror units w=8 l=1 (tail Vdsat 0.13 V); vbc up 90 mV (w=0.42 l=1.2 diode); vcmi
+       at 0.98-1.04 V: tail, pair and cascode each keep 80-140 mV above Vdsat at ss and sf,
+       0 C, 1.62 V (held operating point).
+     - Rows sat_tail, sat_pair, sat_ncas, sat_pcas, sat_pload, sat_cs_top (output at
+       1.3 V), sat_nload_bottom (output at 0.3 V) and ota_ff_saturated at ss_cold, in
+       ``signoff/ota_schematic.toml`` (schematic: extraction renumbers devices); the OTA
+       bench prints them at every crossing of ``doc/corners-extra.md``.
+   * - LR-7
+     - Noise 394 uV at ff_hot (limit 400); 403-414 uV at sf and fs at 110 C, 1.98 V and at
+       ss, 110 C, low MIM.
+     - high
+     - C1 4.2 pF (from 2.5) and Cs = Cf = 1.25 pF (from 0.75), with S1 and S3 scaled.
+     - ``doc/corners-extra.md`` (schematic): 341 uV at the worst crossing (ss, 110 C,
+       1.98 V, low MIM), every crossing under 360 uV; row noise on the extracted core,
+       signoff run, every lock corner.
+   * - LR-8
+     - fs, 0 C, 1.62 V: function rows "not measured: err_mv 0.142 seems not to be printed
+       in mV" (signoff's unit-prefix guard on a figure far below its limit).
+     - medium
+     - as_printed lists err_mv and residue_mv (stage) and vos_mv, cm_out_mv and cm_o1_mv
+       (offset) in ``signoff/gainstage.toml``.
+     - signoff run; make sim and make corners-extra run through ``signoff sim`` with the
+       same configuration.
+   * - XR-1
+     - Stage bench, every corner: the output CM 0.5 ns before phi2 falls (what the next
+       stage samples) is 45-61 mV above vcm (18-38 mV at ss), while the rows read it at the
+       end of p1. Loop bench: the output CMFB loop (cmc2) has no 0 dB crossing at any lock
+       corner, so pm_cm never judges it; a Tian probe at cmc2 gives -7.6 to -10.3 dB, flat
+       to 10 MHz. PSRR at ss_hot, sample 22: the supply moves the output CM by 0.66 V/V.
+     - high
+     - **open**. Needs: loop gain in the output CM loop in p2 (the output CM sensed and
+       acting through the first stage's loads, or a small CMFB amplifier ahead of cmc2);
+       rows on the CM at the end of every amplify phase (within 20 mV of vcm, every corner)
+       and on the output CM loop (>= 20 dB at 1 MHz, with a 0 dB crossing that pm_cm
+       judges). Planned: the output CM loop with rows cm_handoff and cm_loop_gain.
+     - **open**. Planned: rows cm_handoff, cm_loop_gain and pm_cm; signoff run, every lock
+       corner.
+   * - XR-2
+     - ``signoff sim signoff/gainstage.toml settle --corner ss_hot --at cload=2.5e-12``
+       (a same-size next stage): 46.2 / 47.9 ns; 1 pF 28.6 ns, 2 pF 44.5 ns, 2.5 pF
+       47.9 ns, the overshoot growing from 5.3 to 10.2 %.
+     - medium
+     - **open**. Needs: a load sweep that records where 40 ns breaks, with the real
+       next-stage network as the load; the datasheet states the largest load that keeps
+       40 ns at every corner (about 1 pF with its switch); the 2x stretch row stays
+       printed. Planned: ``make sweep-load`` and ``doc/sweep-load.md``.
+     - **open**. Planned: ``make sweep-load``, record ``doc/sweep-load.md``.
+   * - XR-3
+     - The loop crosses at 64.9 MHz at ss_hot while the OTA block bench predicts 97 MHz
+       (schematic) and 82.6 MHz (extracted); a linear model from the block figures settles
+       in 23.7 ns against the transistors' 28.6 ns, 17 % fast before any slew.
+     - high
+     - **open**. Needs: the model's A0, f_p1, f_p2 and f_z from the stage's own
+       held-amplify loop on the extracted core, beta from an AC run of the real network,
+       the slew rates from a transient, all at the corner being judged. Planned: the model
+       bench with row model_settle.
+     - **open**. Planned: row model_settle; signoff run, every lock corner.
+   * - XR-4
+     - OTA bench, tt, 110 C, 1.62 V: 41 dB near 1 GHz and no f_u; the balanced drive's
+       common mode reads +20 to +60 dB, jumping from point to point (an ill-conditioned AC
+       matrix from the 1e12 H fixtures and 1 F couplers, not a resonance).
+     - high
+     - **open**. Needs: a pivoting option in the held-amplify fixtures (not KLU where
+       .noise runs); each AC bench fails when its common-mode response comes within 40 dB
+       of the differential one; f_p2 24.4 MHz at that crossing onto the pending list.
+       Planned: a pivoting option in ``benches/held_p2.inc`` and ``benches/ota_held.inc``
+       and a common-mode check in each AC bench.
+     - **open**. Planned: the AC benches at every lock corner (signoff run) and the OTA
+       bench at tt, 110 C, 1.62 V (make sim). Still failing there on the schematic: "the
+       measure fu, phu found nothing" (``make corners-extra``, two crossings).

@@ -166,7 +166,8 @@ schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells)
 - `meas/` Tcl measurements (raw-file reader, settling, gain, doublet) used by the
   benches' post scripts; `tests/` their tcltest suite, inputs in `tests/cases/`
 - `signoff/` the configuration, the copy of the locked limits, the pending list
-- `doc/review.md` the review table (each design-review finding and what answers it);
+- `doc/design_review.rst` the review table (each design-review finding, its severity, the
+  fix or the reason for none, and the test or run that covers it);
   `doc/failures.md` design failures met, with cause and fix
 - `scripts/sim.py` one bench at one condition for `make sim`; `scripts/corners_extra.py`
   the crossings for `make corners-extra`, recorded in `doc/corners-extra.md`
