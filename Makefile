@@ -1,19 +1,20 @@
-# mikffgainstage: make sim (one bench at one condition, plain ngspice), make corners-extra
-# (the block benches at the crossings of the specification's ranges that the lock does not
-# hold), make test (measurement tests, then the sign-off of every configuration in
-# signoff/, then the pending list).
+# mikffgainstage: make sim (one bench at one condition, through signoff sim), make
+# corners-extra (the block benches at the crossings of the specification's ranges that the
+# lock does not hold), make test (measurement tests, then the sign-off of every
+# configuration in signoff/, then the pending list).
 
 # make sim: any [[bench]] of signoff/gainstage.toml (or of the one other configuration in
-# signoff/ that holds it, e.g. cmfb; CONFIG=signoff/NAME.toml names one); RC empty = the process's own passives
-# (tt nom, ss high, ff low, sf and fs nom); EXTRACTED=1 takes build/extracted/CELL.spice
-# for the drawn cells
+# signoff/ that holds it, e.g. cmfb; CONFIG=signoff/NAME.toml names one), on the schematic;
+# RC empty = the process's own passives (tt nom, ss high, ff low, sf and fs nom); SAMPLES
+# empty = the rows' own mismatch samples, 0 = the nominal device; JOBS ngspice runs at once
 BENCH     ?= stage
 CORNER    ?= tt
 TEMP      ?= 27
 VDD       ?= 1.8
 RC        ?=
-EXTRACTED ?=
 CONFIG    ?=
+SAMPLES   ?=
+JOBS      ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -23,12 +24,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_CELLS := ncff_ota sc_cmfb
 
 sim:
-	@python3 scripts/sim.py --bench '$(BENCH)' --corner '$(CORNER)' --temp '$(TEMP)' \
-	  --vdd '$(VDD)' --rc '$(RC)' --extracted '$(EXTRACTED)' --config '$(CONFIG)'
+	@tclsh scripts/sim.tcl '$(BENCH)' '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RC)' schematic \
+	  '$(CONFIG)' '$(SAMPLES)' '$(JOBS)'
 
-# writes doc/corners-extra.md (4 ngspice runs at once, one thread each)
+# rewrites doc/corners-extra.md; CROSSINGS="sf_0_1.62_nom ..." runs those only, into
+# build/corners/corners-extra.md
+CROSSINGS ?=
 corners-extra:
-	@python3 scripts/corners_extra.py
+	@tclsh scripts/corners_extra.tcl $(JOBS) $(CROSSINGS)
 
 # the layout first: CI builds everything from source
 test: layout test-meas signoff pending
@@ -48,12 +51,11 @@ pending:
 layout:
 	scripts/layout.sh $(LAYOUT_CELLS)
 
-# one bench with the extracted core in plain ngspice: make pex SIM=settle [CORNER=...]
+# make sim with the drawn cells extracted: make pex SIM=settle [CORNER=... TEMP=... ...]
 SIM ?= settle
 pex: layout
-	signoff extract signoff/ncff_ota.toml ncff_ota
-	signoff extract signoff/sc_cmfb.toml sc_cmfb
-	@$(MAKE) --no-print-directory sim BENCH='$(SIM)' EXTRACTED=1
+	@tclsh scripts/sim.tcl '$(SIM)' '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RC)' extracted \
+	  '$(CONFIG)' '$(SAMPLES)' '$(JOBS)'
 
 # parts of the specification not built yet (listed in signoff/pending)
 model sweep-load:

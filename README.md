@@ -53,7 +53,7 @@ KLayout and Magic DRC, LVS with netgen, one row on the block alone, on its extra
 netlist). `signoff/gainstage.toml` simulates the stage with both cells extracted; the
 other cells (bias, clkdrv, caparray, the stage's switches) are simulated from their
 schematics with estimated wire loads. `make pex SIM=settle` runs one bench on the
-extracted core in plain ngspice. The areas are those signoff printed in the run named
+extracted core at any condition, through `signoff sim`. The areas are those signoff printed in the run named
 under Results.
 
 ## Results
@@ -107,9 +107,8 @@ in `signoff/pending`.
 ## Set-up
 
 Needs ngspice 45, tclsh with tcltest, GNU make, Magic, netgen and KLayout, the SKY130 kit
-(sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make sim` and
-`make corners-extra` also need Python 3.11 or later (tomllib, standard library only).
-Two commands:
+(sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make
+corners-extra` also needs tcllib (its sha256 package). Two commands:
 
 ```
 sudo apt-get install -y make tcl
@@ -122,24 +121,31 @@ export PDK_ROOT=/path/to/the/folder/holding/sky130A
 make sim                                  # the stage bench at tt, 27 C, 1.8 V
 make sim CORNER=ss TEMP=0 VDD=1.62        # any corner (tt ss ff sf fs), temperature, supply
 make sim BENCH=noise CORNER=sf TEMP=110 VDD=1.98 RC=nom   # any bench, passives low/nom/high
+make sim BENCH=psrr SAMPLES=0             # the nominal device only (else the rows' samples)
 make corners-extra                        # block benches at 22 crossings -> doc/corners-extra.md
+make corners-extra CROSSINGS="sf_0_1.62_nom"   # some of them -> build/corners/corners-extra.md
 make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
-make pex SIM=settle                       # one bench with the extracted core
+make pex SIM=settle                       # make sim with the extracted core (after make layout)
 make test                                 # layouts, measurement tests, signoff run, pending list
 ```
 
-`make sim` runs one `[[bench]]` of `signoff/gainstage.toml` (default `stage`) in plain
-ngspice at one condition within the specification's ranges (0-110 C, 1.62-1.98 V; `RC`
-defaults to the process's own passives: tt, sf, fs nom, ss high, ff low), assembling the
-deck as `signoff` does, and prints each figure beside the limits of the rows that judge it;
-for the stage bench that is `err_mv`, the worst error of 12 samples against twice the
-input. A bench that only a drawn block's own configuration holds (`cmfb`, in
-`signoff/sc_cmfb.toml`) runs with that configuration's cells and rows. Each run has its
-folder `build/sim/BENCH_CORNER_TEMP_VDD_RC/` (`_ext` appended with `EXTRACTED=1`, which
-takes `build/extracted/ncff_ota.spice` and `sc_cmfb.spice`, from `signoff extract`, in
-place of the schematics and fails if either is missing). `make corners-extra` runs the
-stage, settle, noise, OTA, switch, clock-driver and CMFB benches at 22 crossings of the
-specification's ranges (four ngspice runs at once) and rewrites `doc/corners-extra.md`.
+`make sim` runs one `[[bench]]` of `signoff/gainstage.toml` (default `stage`) from the
+schematics at one condition within the specification's ranges (0-110 C, 1.62-1.98 V; `RC`
+defaults to the process's own passives: tt, sf, fs nom, ss high, ff low). `scripts/sim.tcl`
+writes a configuration, `build/sim/CORNER.toml` with CORNER = `PROCESS_TEMP_VDD_RC` (for
+example `sf_0_1.62_nom`), that includes `signoff/gainstage.toml` and adds the condition as
+one more corner with the lock's parameters, and runs `signoff sim build/sim/CORNER.toml
+BENCH --corner CORNER --schematic`: signoff assembles the deck, prints every figure and
+judges each row of the bench at that corner (for the stage bench, `err_mv`, the worst
+error of 12 samples against twice the input); the exit status is signoff's. A bench that
+only another configuration holds (`cmfb` in `signoff/sc_cmfb.toml`, `ota` in
+`signoff/ota_schematic.toml`) runs through a configuration that includes that one;
+`CONFIG=signoff/NAME.toml` names one. Runs go to `build/sim/BENCH_CORNER/` (`_ext` for
+`make pex`, which leaves out `--schematic`, so that signoff extracts the drawn cells from
+`build/layout/`); `JOBS` (default 2) caps the ngspice runs at once. `make corners-extra`
+runs the stage, settle, noise, OTA, switch, clock-driver and CMFB benches the same way at
+22 crossings of the specification's ranges (`scripts/corners_extra.tcl`) and rewrites
+`doc/corners-extra.md` from what signoff printed.
 `make test` draws the layouts, runs the tcltest suite of the Tcl measurements in `meas/`
 (`tests/`), then `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`. CI (`.ci/run`) calls `make test`.
@@ -169,5 +175,6 @@ schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells)
 - `doc/design_review.rst` the review table (each design-review finding, its severity, the
   fix or the reason for none, and the test or run that covers it);
   `doc/failures.md` design failures met, with cause and fix
-- `scripts/sim.py` one bench at one condition for `make sim`; `scripts/corners_extra.py`
-  the crossings for `make corners-extra`, recorded in `doc/corners-extra.md`
+- `scripts/sim.tcl` the one-corner configuration for `make sim` and `make pex`;
+  `scripts/corners_extra.tcl` the crossings for `make corners-extra`, recorded in
+  `doc/corners-extra.md`
