@@ -1,38 +1,15 @@
 clkdrv bench: S3-off to S1-off margin, phase non-overlap, true/complement skew, supply current
-*
-* The clock driver alone, fed by the bench clocks and loaded by its switches' gates.
-* Corner, vdd, fclk and temperature come from the sign-off header; this deck defines
-* none of them (cload and vcm are not used here: the cell drives only switch gates).
-*
-* Figures (each printed only when every crossing it needs was found):
-*   margin_s3_s1_ns  S3 fully open before S1 starts to open: the earlier of p1d falling
-*                    and p1db rising, minus the later of p1e falling and p1eb rising,
-*                    50 % points (target >= 0.3 ns at every corner)
-*   nonoverlap_ns    the smaller of: the earlier of p2 rising / p2b falling minus the
-*                    latest of the four phase-1 off edges; and the earliest of the four
-*                    phase-1 on edges minus the later of p2 falling / p2b rising (> 0)
-*   skew_ns          the largest |t50(x) - t50(xb)| over the three pairs, both edges
-*   edge_ns          the slowest 10-90 % output edge of the six outputs
-*   handoff_margin_ns  the next stage samples this stage's output: the earlier of p2
-*                    falling and p2b rising (S2, S4 open; S5 then closes) minus the later
-*                    of the next stage's p1e falling and p1eb rising (its top-plate switch
-*                    open), 50 % points; the next stage is a second clkdrv clocked from the
-*                    same bench edges in the other phase (its phi1 is phi2), loaded alike
-*                    (design-review LR-4; target >= 0.3 ns at every corner)
-*   idd_ua           mean current from the supply over the last period, printed only when
-*                    all six outputs made both full-swing edges (as for edge_ns): a dead
-*                    output draws less and would otherwise pass a current limit
-* Edges are taken in the second period and at the start of the third, after the start-up
-* edges of the first.
+* The clock driver alone from the bench clocks, each output loaded by its switches' gates,
+* beside a second clkdrv clocked in the other phase as the next stage's (LR-4). Edges are
+* read in the second period and at the start of the third, past the start-up edges.
 
 .include ../spice/clkdrv.spice
 
-* supply through 0.5 ohm
+* supply
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
 
-* bench clocks: 0 -> vdd, 0.5 ns edges, 50 ohm, phases 48 % of the period with 2 % gaps
-* (at 10 MHz: phi1 high 0-48 ns, phi2 high 50-98 ns, edge ends 2 ns apart)
+* bench clocks: phi1 0-48 %, phi2 50-98 % of the period
 vphi1 phi1s 0 pulse(0 {vdd} 0 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
 rphi1 phi1s phi1 50
 vphi2 phi2s 0 pulse(0 {vdd} {0.5/fclk} 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
@@ -40,26 +17,24 @@ rphi2 phi2s phi2 50
 * the period, read back by the control block
 vper tper 0 {1/fclk}
 
-* switch gate loads per output, from the stage's switch widths (spice/gainstage.spice,
-* spice/ncff_ota.spice, spice/sc_cmfb.spice) at about 1.8 fF per um of gate (W L Cox and
-* both overlaps at L = 0.15 um); the cell holds its own estimate of the lines to them
+* gate loads of the switches on each output (spice/gainstage.spice, ncff_ota.spice,
+* sc_cmfb.spice), about 1.8 fF per um of gate at L = 0.15 um (W L Cox and both overlaps);
+* the cell holds its own estimate of the lines to them
 .subckt swloads p1e p1eb p1d p1db p2 p2b
 * p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8 um; p1eb: S3 PMOS 2 x 75, S6 80 um
 cp1e p1e 0 360f
 cp1eb p1eb 0 410f
-* p1d/p1db: S1 4 x 75 um each device, CMFB transfer switches 2 cells x 4 x 12 um
+* S1 4 x 75 um each device, CMFB transfer switches 2 cells x 4 x 12 um
 cp1d p1d 0 720f
 cp1db p1db 0 720f
-* p2/p2b: S2 NMOS 2 x 60, S4 2 x 130 each device, CMFB refresh 2 x 4 x 12 um; p2b also
-* S5 60 um
+* S2 NMOS 2 x 60, S4 2 x 130 each device, CMFB refresh 2 x 4 x 12 um; p2b also S5 60 um
 cp2 p2 0 860f
 cp2b p2b 0 870f
 .ends swloads
 
 xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
 xld p1e p1eb p1d p1db p2 p2b swloads
-* the next stage's clock driver, loaded alike: its sampling phase is this stage's
-* amplify phase
+* the next stage's clock driver: it samples while this stage amplifies
 xnext phi2 phi1 n1e n1eb n1d n1db n2 n2b vdd 0 clkdrv
 xnld n1e n1eb n1d n1db n2 n2b swloads
 
@@ -80,7 +55,7 @@ let w1b = 2.4 * per
 * window 2: phase-1 off edges and phase-2 on edges around 1.5T
 let w2a = 1.4 * per
 let w2b = 1.9 * per
-* the mean current is taken over the last period
+* window 3, the last period: mean current
 let w3a = 2 * per
 let w3b = 3 * per
 * sentinels: a measure that fails leaves its vector at -1 (times here are all > 0)
@@ -116,7 +91,7 @@ meas tran n_f when v(n1e)=$&vhalf fall=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
 meas tran nb_r when v(n1eb)=$&vhalf rise=1 from=$&w1a to=$&w1b >> clkdrv_meas.log
 meas tran i_avg avg i(vsup) from=$&w3a to=$&w3b >> clkdrv_meas.log
 
-* 10-90 % edges of the six outputs, window 2 (one rise and one fall each across w1 and w2)
+* 10-90 % edges of the six outputs, one rise and one fall each across windows 2 and 1
 let ed_n = 0
 let ed_max = 0
 foreach node p1e p1eb p1d p1db p2 p2b
@@ -146,6 +121,7 @@ if ok_e & ok_d
   let s3off = max2(e_f, eb_r)
   let s1off = min2(d_f, db_r)
   let margin = (s1off - s3off) * 1e9
+  * S3 fully open before S1 starts to open, 50 % points
   echo "margin_s3_s1_ns = $&margin"
 else
   echo "clkdrv bench: margin_s3_s1_ns not printed, a phase-1 crossing was not found"
@@ -157,9 +133,11 @@ if ok_e & ok_d & ok_p
   let p2off = max2(p_f, pb_r)
   let p1on = min2(min2(e_r, eb_f), min2(d_r, db_f))
   let nonov = min2(p2on - p1off, p1on - p2off) * 1e9
+  * the smaller gap between the two phases' switches, at either hand-over
   echo "nonoverlap_ns = $&nonov"
   let sk = max2(max2(abs(e_r - eb_f), abs(e_f - eb_r)), max2(abs(d_r - db_f), abs(d_f - db_r)))
   let sk = max2(sk, max2(abs(p_r - pb_f), abs(p_f - pb_r))) * 1e9
+  * largest true-to-complement skew, three pairs, both edges
   echo "skew_ns = $&sk"
 else
   echo "clkdrv bench: nonoverlap_ns and skew_ns not printed, a crossing was not found"
@@ -167,6 +145,7 @@ end
 
 if ok_p & n_f gt 0 & nb_r gt 0
   let hand = (min2(p_f, pb_r) - max2(n_f, nb_r)) * 1e9
+  * S2 and S4 open after the next stage's top-plate switch (LR-4)
   echo "handoff_margin_ns = $&hand"
 else
   echo "clkdrv bench: handoff_margin_ns not printed, a crossing was not found"
@@ -174,11 +153,13 @@ end
 
 if ed_n = 12
   let edge = ed_max * 1e9
+  * slowest 10-90 % edge of the six outputs
   echo "edge_ns = $&edge"
 else
   echo "clkdrv bench: edge_ns not printed, an output edge was not found"
 end
 
+* only when every output made both edges: a dead output draws less
 if i_avg < 0 & ed_n = 12
   let idd = -i_avg * 1e6
   echo "idd_ua = $&idd"

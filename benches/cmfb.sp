@@ -1,46 +1,20 @@
 cmfb bench: sc_cmfb alone, clocked, its control node settling to the charge-balance law
-*
-* Corner, vdd, vcm, cload, fclk and temperature come from the sign-off header; this deck
-* defines none of them. The cell's steady state (spice/sc_cmfb.spice) is
-*   ctl = vbref + (sp + sn)/2 - vref,
-* which puts the sensed common mode at vref when ctl sits at vbref (design-review LR-2).
-*
-* Sources (as benches/clocked.inc): supply through 0.5 Ohm (held at vdd, not ramped: ctl's
-* start is set by .ic instead); clocks 0 -> vdd with 0.5 ns edges through 50 Ohm, 48 %
-* phases with 2 % gaps, each phase with its complement from a source of its own (the
-* stage's clkdrv gives both from matched paths). The phase order is
-* the stage's: pa (sampling: Cr onto sp/sn and ctl) 0-48 % of each period, pb (amplify:
-* Cr back onto vref and vbref) 50-98 %. pa is already high at t = 0, so the operating
-* point starts with every node tied.
-* Sensed nodes: a common mode 50 mV above vref with 100 mV across the pair (the law holds
-* the common mode only), each side through 1 kOhm with {cload} to ground, as the outputs
-* that sc_cmfb #2 senses. vref = {vcm} through 50 Ohm; vbref 0.7 V (a load-gate level)
-* through 1 kOhm, the order of a diode-connected replica's 1/gm.
-* Control node: the gates of two pfet_01v8 w=24 l=0.5 nf=5, the first-stage loads that
-* sc_cmfb #1 drives (spice/ncff_ota.spice, xm6 and xm7; the heavier of the two loops),
-* with source and drain at vdd: inverted over the whole range of ctl (Vsg >= 0.9 V), so
-* some 200 fF by W L Cox, a little more than the same gates in saturation in the stage.
-* ctl starts at 0.3 V (.ic), 0.45 V below its final 0.75 V, as after power-up.
-*
-* Figures (each printed only when every measure that it uses found its value):
-*   cmfb_err_mv      |ctl - (vbref + cm(sp, sn) - vref)| at the end of period 8 (in the
-*                    gap after pb, 0.99 of the period), in mV
-*   cmfb_err_p4_mv   the same at the end of period 4, to show the settling
-*   cmfb_err_p16_mv  the same at the end of period 16, where the start has died away:
-*                    what the switches' charge leaves on ctl for good
-*   cmfb_start_mv    the same at t = 0: how far ctl starts from the law
+* The cell's steady state is ctl = vbref + (sp + sn)/2 - vref, which puts the sensed common
+* mode at vref when ctl sits at vbref (LR-2). ctl starts 0.45 V below its final 0.75 V, as
+* after power-up, and the bench reads how far it is from the law after 4, 8 and 16 periods.
 
 .include ../spice/sc_cmfb.spice
 .include ../spice/tgate.spice
 
-* supply through 0.5 Ohm
+* supply, not ramped: ctl's start is set by .ic
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.5
 
-* clocks: pa high 0-48 % (starting high), pb high 50-98 %, complements opposite; 0.5 ns
-* edges, 50 Ohm
+* clocks in the stage's order: pa (Cr onto sp/sn and ctl) 0-48 %, high at t = 0 so that
+* the operating point ties every node; pb (Cr back onto vref and vbref) 50-98 %
 vpa pas 0 pulse({vdd} 0 {0.48/fclk-0.5n} 0.5n 0.5n {0.52/fclk} {1/fclk})
 rpa pas pa 50
+* complements from sources of their own (in the stage, clkdrv gives both from matched paths)
 vpab pabs 0 pulse(0 {vdd} {0.48/fclk-0.5n} 0.5n 0.5n {0.52/fclk} {1/fclk})
 rpab pabs pab 50
 vpb pbs 0 pulse(0 {vdd} {0.5/fclk} 0.5n 0.5n {0.48/fclk-1n} {1/fclk})
@@ -50,7 +24,8 @@ rpbb pbbs pbb 50
 * the period, read back by the control block
 vper tper 0 {1/fclk}
 
-* sensed nodes: common mode vcm + 50 mV, +-50 mV about it, 1 kOhm and {cload} a side
+* sensed nodes: common mode vcm + 50 mV, 100 mV across the pair (the law holds the
+* common mode only); 1 kOhm and {cload} a side, as the outputs that sc_cmfb #2 senses
 vsp sps 0 {vcm+0.05+0.05}
 rsp sps sp 1k
 csp sp 0 {cload}
@@ -58,7 +33,7 @@ vsn sns 0 {vcm+0.05-0.05}
 rsn sns sn 1k
 csn sn 0 {cload}
 
-* references
+* references; vbref at a load-gate level, through about a diode replica's 1/gm
 vvref vrefs 0 {vcm}
 rvref vrefs vref 50
 vvbref vbrefs 0 0.7
@@ -66,10 +41,13 @@ rvbref vbrefs vbref 1k
 
 xdut sp sn ctl vref vbref pa pab pb pbb vdd 0 sc_cmfb
 
-* control-node load: the first-stage load gates, source and drain at vdd
+* control-node load: the first-stage loads that sc_cmfb #1 drives (spice/ncff_ota.spice,
+* xm6 and xm7; the heavier of the two loops), source and drain at vdd: inverted over the
+* whole range of ctl, about 200 fF, a little more than the same gates in the stage
 xml1 vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
 xml2 vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
 
+* start
 .ic v(ctl)=0.3
 .tran 0.1n {16/fclk}
 
@@ -94,6 +72,7 @@ let p4 = -1
 let n4 = -1
 let r4 = -1
 let b4 = -1
+* in the gap after pb
 let t8 = 7.99 * per
 let t4 = 3.99 * per
 let t16 = 15.99 * per
@@ -117,22 +96,26 @@ meas tran b16 find v(vbref) at=$&t16 >> cmfb_meas.log
 let c0 = v(ctl)[0]
 let law0 = v(vbref)[0] + (v(sp)[0] + v(sn)[0]) / 2 - v(vref)[0]
 let e0 = abs(c0 - law0) * 1e3
+* |ctl - law| at t = 0, mV
 echo "cmfb_start_mv = $&e0"
 
 if c8 > 0 & p8 > 0 & n8 > 0 & r8 > 0 & b8 > 0
   let e8 = abs(c8 - (b8 + (p8 + n8) / 2 - r8)) * 1e3
+  * the same at the end of period 8
   echo "cmfb_err_mv = $&e8"
 else
   echo "cmfb bench: cmfb_err_mv not printed, a level at the end of period 8 was not found"
 end
 if c4 > 0 & p4 > 0 & n4 > 0 & r4 > 0 & b4 > 0
   let e4 = abs(c4 - (b4 + (p4 + n4) / 2 - r4)) * 1e3
+  * period 4
   echo "cmfb_err_p4_mv = $&e4"
 else
   echo "cmfb bench: cmfb_err_p4_mv not printed, a level at the end of period 4 was not found"
 end
 if c16 > 0 & p16 > 0 & n16 > 0 & r16 > 0 & b16 > 0
   let e16 = abs(c16 - (b16 + (p16 + n16) / 2 - r16)) * 1e3
+  * period 16, the start died away: what the switches' charge leaves on ctl for good
   echo "cmfb_err_p16_mv = $&e16"
 else
   echo "cmfb bench: cmfb_err_p16_mv not printed, a level at the end of period 16 was not found"

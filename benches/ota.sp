@@ -1,35 +1,7 @@
 ota bench: the NCFF OTA alone, amplify phase held, loaded as in the stage
-*
-* The circuit is benches/ota_held.inc (shared with benches/ota_ext.sp): the OTA with its
-* bias cell and both sc_cmfb cells held in the amplify phase, each output loaded as in the
-* stage, bench-only DC fixtures through 1e12 H that hold the outputs at vodt (0 V at the
-* working point), the AC input on the OTA's pins through 1 F.
-*
-* Figures (design-review DR-1, DR-6, DR-9, DR-11):
-*   a0_db, a0_sign    DC gain (10 Hz) and the sign of outp - outn against inp - inn
-*   ff_sign           sign of the feedforward path against the two-stage path: +1 when it
-*                     adds (left-half-plane zero, phase at f_u above -180 degrees), -1
-*                     when it subtracts; both signs must be +1
-*   fp1_khz           first pole, -3 dB of the whole response
-*   fp2_mhz, fz_mhz   output pole p2 and NCFF zero z (Thandri and Silva-Martinez, section
-*                     II: H = A0 (1 + s/z)/((1 + s/p1)(1 + s/p2))), fitted to the whole
-*                     response between 20 p1 and f_u/2 (the fit is in the deck)
-*   z_over_p2         target 1.1-2 at every corner (architecture.md section 4)
-*   fu_mhz            unity-gain frequency of the whole response
-*   cl_root1_mhz, cl_root2_mhz   the closed-loop roots of b s^2 + (a + beta c) s +
-*                     (1 + beta A0) = 0, with a = 1/p1 + 1/p2, b = 1/(p1 p2), c = A0/z and
-*                     beta = Cf/(Cs + Cf + Cin) = 0.46 with Cs = Cf = 1.25 pF, when both are real;
-*                     otherwise cl_wn_mhz and cl_zeta
-*   sat_tail_mv, sat_pair_mv, sat_ncas_mv, sat_pcas_mv, sat_pload_mv
-*                     |Vds| - |Vdsat| at the working point of the tail unit xm5a, the input
-*                     device xm1, its NMOS cascode xm3, the PMOS cascode xm6c and the
-*                     PMOS load xm6 (design-review LR-6)
-*   sat_cs_top_mv     the same of the common source xm8 with outp driven to 1.3 V, the
-*                     top of the swing
-*   sat_nload_bottom_mv  the same of the NMOS load xm10 with outp at 0.3 V
-*   ff_sat_margin_mv  Vds - Vdsat of the feedforward device on outp with outp driven
-*                     to 0.3 V (DR-11; a DC solve with the fixture's target moved to
-*                     about -1 V differential, so that outp sits at 0.3 V)
+* benches/ota_held.inc (shared with ota_ext.sp): the OTA with its bias and both sc_cmfb
+* cells held in p2, each output loaded as in the stage, the outputs held at vodt by
+* bench-only DC fixtures through 1e12 H, the AC input on its pins through 1 F.
 
 .include spice/ncff_ota.spice
 .include spice/bias.spice
@@ -43,7 +15,8 @@ ota bench: the NCFF OTA alone, amplify phase held, loaded as in the stage
 set noaskquit
 op
 echo "ota bench: outputs $&v(outp) $&v(outn), first stage $&v(o1p) $&v(o1n)"
-* ---- saturation margins at the working point (LR-6) ----
+* ---- |Vds| - |Vdsat| at the working point: tail unit, input device, its cascode, PMOS
+* cascode, PMOS load (LR-6) ----
 let m_tail = (abs(@m.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 let m_pair = (abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 let m_ncas = (abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
@@ -64,10 +37,9 @@ meas ac a0 find adb at=10 > ota_meas.log
 meas ac fu when adb=0 fall=1 > ota_meas.log
 let a3 = a0 - 3.0103
 meas ac fp1 when adb=a3 fall=1 > ota_meas.log
-* ---- p2 and z from the whole response (no circuit change, so no new operating point) ----
-* for w >> p1: H(jw) jw / (A0 p1) = (1 + jw/z)/(1 + jw/p2), so with g = |H w/(A0 p1)|^2,
-* u = 1/z^2, v = 1/p2^2: w^2 u - g w^2 v = g - 1, a straight least-squares fit in (u, v)
-* over 20 p1 to fu/2 (above p1, below the parasitic poles)
+* ---- p2 and z from the same response: H = A0 (1 + s/z)/((1 + s/p1)(1 + s/p2)) ----
+* (Thandri and Silva-Martinez, section II). Above p1, with g = |H w/(A0 p1)|^2, u = 1/z^2 and
+* v = 1/p2^2: w^2 u - g w^2 v = g - 1, a least-squares line fitted over 20 p1 to f_u/2
 let a0 = {$pa}.a0
 let fp1 = {$pa}.fp1
 let fu = {$pa}.fu
@@ -93,11 +65,14 @@ meas ac phu find aph when adb=0 fall=1 > ota_meas.log
 meas ac a0re find are at=10 > ota_meas.log
 let a0sign = 2*(a0re gt 0) - 1
 let ffsign = 2*(phu gt -180) - 1
+* DC gain at 10 Hz, and its sign from inp - inn to outp - outn
 echo "a0_db = $&a0"
 echo "a0_sign = $&a0sign"
+* +1: the feedforward path adds to the two-stage path
 echo "ff_sign = $&ffsign"
 let fp1k = fp1/1e3
 let fum = fu/1e6
+* -3 dB and unity gain of the whole response
 echo "fp1_khz = $&fp1k"
 echo "fu_mhz = $&fum"
 if (uu gt 0) and (vv gt 0)
@@ -113,6 +88,9 @@ else
   echo "ota bench: the (z, p2) fit gave no positive solution; fz, fp2 and the roots not printed"
   quit 1
 end
+* closed-loop roots of b s^2 + (a + beta c) s + (1 + beta A0), a = 1/p1 + 1/p2,
+* b = 1/(p1 p2), c = A0/z; wn and zeta where they are complex
+* Cf/(Cs + Cf + Cin) with Cs = Cf = 1.25 pF
 let beta = 0.46
 let w1 = 2*pi*fp1
 let w2 = 2*pi*fp2
@@ -149,6 +127,7 @@ let marg = (vds - vdsat)*1e3
 echo "ota bench: outp = $&v(outp) V, outn = $&v(outn) V; feedforward device on outp: vds $&vds V, vdsat $&vdsat V"
 let mnl = (abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 if abs(v(outp) - 0.3) lt 0.01
+  * Vds - Vdsat of the feedforward device and of the NMOS load on outp
   echo "ff_sat_margin_mv = $&marg"
   echo "sat_nload_bottom_mv = $&mnl"
 else

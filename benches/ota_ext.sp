@@ -1,12 +1,7 @@
 ota_ext bench: the NCFF OTA alone, amplify phase held, its AC response by cell name only
-*
-* The circuit of benches/ota.sp (benches/ota_held.inc: bias and both sc_cmfb cells held
-* in the amplify phase, {cload} + 0.67 pF per output, bench-only DC fixtures) with only
-* the figures that need no probe inside the OTA, so that it runs on the extracted
-* netlist of the drawn cell, whose devices are renumbered (signoff/ncff_ota.toml).
-* Figures: a0_db and a0_sign (DC gain at 10 Hz and the sign of outp - outn against
-* inp - inn), fu_mhz (unity-gain frequency), ff_sign (+1 when the phase at f_u stays
-* above -180 degrees: the feedforward path adds, DR-1).
+* The circuit of benches/ota.sp (benches/ota_held.inc) with only the figures that need no
+* probe inside the OTA, so that it runs on the drawn cell's extracted netlist, whose devices
+* are renumbered (signoff/ncff_ota.toml).
 
 .include spice/ncff_ota.spice
 .include spice/bias.spice
@@ -32,6 +27,8 @@ meas ac phu find aph when adb=0 fall=1
 let a0sign = 2*(a0re gt 0) - 1
 let ffsign = 2*(phu gt -180) - 1
 let fum = fu/1e6
+* DC gain at 10 Hz and its sign; unity gain; +1 when the phase at f_u stays above -180
+* degrees, the feedforward path adding (DR-1)
 echo "a0_db = $&a0"
 echo "a0_sign = $&a0sign"
 echo "fu_mhz = $&fum"

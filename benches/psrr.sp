@@ -1,10 +1,7 @@
 psrr bench: supply rejection to the differential output at 1 MHz, amplify phase held
-*
-* Figure: psrr_db = -20 log10 |(voutp - voutn) / vdd| at 1 MHz, AC of 1 V on the supply
-* source (behind its 0.5 Ohm). One mismatch sample a run (seed from the sign-off); at
-* the nominal sample the stage is symmetric and the figure is very large.
-* The stage is held in p2 with the DC fixtures of DR-2 (benches/held_p2.inc); the deck
-* first checks the operating point (held_p2.inc) and prints no figure if it is off.
+* The stage held in p2 (benches/held_p2.inc, which checks the operating point first and
+* prints no figure if it is off), 1 V AC on the supply source behind its 0.5 Ohm. One
+* mismatch sample a run: the nominal stage is symmetric and reads very high.
 
 .include spice/gainstage.spice
 .include benches/held_p2.inc

@@ -1,29 +1,12 @@
 tgate_ron: on-resistance of each switch position against the level it passes
-*
-* The kit library, .temp and vdd come from the corner (this deck defines none of them).
-* Each position is one tgate at its chosen size, closed (en at vdd, enb at 0), with
-* terminal a forced to the passed level and 1 mV across the switch (b = a - 1 mV);
-* Ron = 1 mV / I. One DC sweep of the normalised control vx (0 to 1, 101 points) moves
-* every position over its own range at once: level = lo + vx (hi - lo).
-* Figures (ohm), each the worst Ron over the position's range:
-*   ron_s1_ohm      S1   input to bottom plate       0.55-1.05 V
-*   ron_s2_ohm      S2   Cs bottom plate to vcm      0.8 V
-*   ron_s3_ohm      S3   top plate to vcmi           0.75-1.1 V (vcmi less the sampling kick)
-*   ron_s4_ohm      S4   Cf bottom plate to output   the ends, 0.3 V and 1.3 V
-*   ron_s4_mid_ohm  S4                               0.3-1.3 V, the whole swing
-*   ron_s5_ohm      S5   output short                0.79-0.81 V
-*   ron_s6_ohm      S6   first-stage output short    0.6-1.0 V
-*   ron_cmfb_ohm    CMFB switches                    0.4-1.3 V
-*   cmfb_ron_cr_ns  ron_cmfb_ohm times Cr (200 fF, spice/sc_cmfb.spice), in ns (LR-2)
-*   ron_ff_ohm      feedforward refresh to vff       0.6-0.75 V
-* A figure is printed only when the sweep ran over all 101 points from 0 to 1 and
-* every current has the sign of a conducting switch; otherwise the deck prints an
-* error line and no figure for that position.
+* Each position is one tgate at the stage's size, closed, with terminal a forced to the
+* level and 1 mV across it, so Ron = 1 mV / I. One DC sweep of vx from 0 to 1 moves every
+* position over its own range at once: level = lo + vx (hi - lo).
 
 .include ../spice/tgate.spice
 
-* widths (um) per position, as in spice/gainstage.spice and spice/ncff_ota.spice (S6, the
-* feedforward refresh) and spice/sc_cmfb.spice (CMFB); reasons beside each switch there
+* widths (um), as in spice/gainstage.spice, ncff_ota.spice (S6, the feedforward refresh)
+* and sc_cmfb.spice (CMFB); reasons beside each switch there
 .param w_s1n=75   w_s1p=75
 .param w_s2n=60   w_s2p=0.42
 .param w_s3n=50   w_s3p=75
@@ -33,42 +16,42 @@ tgate_ron: on-resistance of each switch position against the level it passes
 .param w_cmn=12   w_cmp=12
 .param w_ffn=8    w_ffp=0.42
 
-* supply through 0.5 ohm; every enable at vdd, every complement at vss
+* supply; every enable at vdd, every complement at vss
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 
 * normalised sweep control
 vx x 0 0
 
-* S1
+* S1, input to bottom plate
 bl1 a1 0 v = 0.55 + v(x)*(1.05 - 0.55)
 vm1 a1 b1 1m
 xs1 a1 b1 vdd 0 vdd 0 tgate wn={w_s1n} wp={w_s1p}
-* S2
+* S2, Cs bottom plate to vcm
 bl2 a2 0 v = 0.8 + v(x)*0
 vm2 a2 b2 1m
 xs2 a2 b2 vdd 0 vdd 0 tgate wn={w_s2n} wp={w_s2p}
-* S3
+* S3, top plate to vcmi, less the sampling kick
 bl3 a3 0 v = 0.75 + v(x)*(1.1 - 0.75)
 vm3 a3 b3 1m
 xs3 a3 b3 vdd 0 vdd 0 tgate wn={w_s3n} wp={w_s3p}
-* S4
+* S4, Cf bottom plate to the output, over the swing
 bl4 a4 0 v = 0.3 + v(x)*(1.3 - 0.3)
 vm4 a4 b4 1m
 xs4 a4 b4 vdd 0 vdd 0 tgate wn={w_s4n} wp={w_s4p}
-* S5
+* S5, output short
 bl5 a5 0 v = 0.79 + v(x)*(0.81 - 0.79)
 vm5 a5 b5 1m
 xs5 a5 b5 vdd 0 vdd 0 tgate wn={w_s5n} wp={w_s5p}
-* S6
+* S6, first-stage output short
 bl6 a6 0 v = 0.6 + v(x)*(1.0 - 0.6)
 vm6 a6 b6 1m
 xs6 a6 b6 vdd 0 vdd 0 tgate wn={w_s6n} wp={w_s6p}
-* CMFB
+* CMFB switches
 bl7 a7 0 v = 0.4 + v(x)*(1.3 - 0.4)
 vm7 a7 b7 1m
 xs7 a7 b7 vdd 0 vdd 0 tgate wn={w_cmn} wp={w_cmp}
-* feedforward refresh
+* feedforward refresh to vff
 bl8 a8 0 v = 0.6 + v(x)*(0.75 - 0.6)
 vm8 a8 b8 1m
 xs8 a8 b8 vdd 0 vdd 0 tgate wn={w_ffn} wp={w_ffp}
@@ -107,6 +90,7 @@ else
   let r6 = -1e-3 / i(vm6)
   let r7 = -1e-3 / i(vm7)
   let r8 = -1e-3 / i(vm8)
+  * each figure: the worst Ron over the position's range
   if vecmin(r1) > 0
     let f = vecmax(r1)
     echo "ron_s1_ohm = $&f"
@@ -132,6 +116,7 @@ else
       let f = r4[100]
     end
     echo "ron_s4_ohm = $&f"
+    * the whole swing
     let f = vecmax(r4)
     echo "ron_s4_mid_ohm = $&f"
   else
@@ -152,6 +137,7 @@ else
   if vecmin(r7) > 0
     let f = vecmax(r7)
     echo "ron_cmfb_ohm = $&f"
+    * times Cr (200 fF, spice/sc_cmfb.spice), ns (LR-2)
     let tcr = f*200e-15*1e9
     echo "cmfb_ron_cr_ns = $&tcr"
   else
