@@ -125,7 +125,7 @@ make sim BENCH=psrr SAMPLES=0             # the nominal device only (else the ro
 make corners-extra                        # block benches at 22 crossings -> doc/corners-extra.md
 make corners-extra CROSSINGS="sf_0_1.62_nom"   # some of them -> build/corners/corners-extra.md
 make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
-make pex SIM=settle                       # make sim with the extracted core (after make layout)
+make pex SIM=settle                       # make sim with the drawn cells extracted (draws them first)
 make test                                 # layouts, measurement tests, signoff run, pending list
 ```
 
