@@ -57,8 +57,16 @@ pex: layout
 	@tclsh scripts/sim.tcl '$(SIM)' '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RC)' extracted \
 	  '$(CONFIG)' '$(SAMPLES)' '$(JOBS)'
 
+# the model against the transistors at one of the lock's corners (tt ss_hot ss_cold ff_cold
+# ff_hot; CORNER defaults to tt), on the extracted core: make model CORNER=ss_hot. Prints
+# signoff's line of figures and the row, then each parameter with the bench that gave it
+MODEL_OUT := build/signoff/gainstage.sim.model
+model: layout
+	signoff sim signoff/gainstage.toml model --corner '$(CORNER)' -j 1 --out $(MODEL_OUT)
+	@grep -h '^gainstage model:\|^model bench: A0' $(MODEL_OUT)/spec/model/'$(CORNER)'/command.log
+
 # parts of the specification not built yet (listed in signoff/pending)
-model sweep-load:
+sweep-load:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:

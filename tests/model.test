@@ -1,0 +1,299 @@
+# model.test - the real-number model (model/gainstage.sv, run by model/settle_tb.sv in
+# Icarus), the NCFF fit (model/fit.tcl) and the model bench's own measures (model/bench.tcl):
+# known answers, both polarities, and inputs that must be refused.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::meas_root model bench.tcl]
+
+# ---- the model, compiled once ----
+
+set ::model_vvp [file join $::meas_tmp model.vvp]
+set ::model_build [catch {exec iverilog -g2012 -o $::model_vvp \
+    [file join $::meas_root model gainstage.sv] [file join $::meas_root model settle_tb.sv] 2>@1} \
+    ::model_build_msg]
+testConstraint model [expr {$::model_build == 0}]
+
+test model-0.1 {iverilog compiles the model and its bench} -body {
+    list $::model_build $::model_build_msg
+} -result {0 {}}
+
+# run_model par ?extra? -- vvp on a parameter file of tests/cases/ with the two steps of
+# model_steps.stim; returns {exit-status output raw-path}
+proc run_model {par args} {
+    set raw [file join $::meas_tmp [file rootname $par].raw]
+    file delete -force $raw
+    set code [catch {exec vvp -n $::model_vvp +params=[case $par] +stim=[case model_steps.stim] \
+                         +raw=$raw +from=40e-9 +to=505e-9 +dt=20e-12 +vdd=1.8 +vcm=0.8 \
+                         {*}$args 2>@1} out opts]
+    if {$code} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $code $out $raw]
+}
+
+# model_settle raw -- settle_ns of both steps, as the benches measure them
+proc model_settle {raw} {
+    bench::Settle $raw 1.8 {40e-9:249e-9:+ 292e-9:501e-9:-}
+}
+
+# model_at raw t -- vout (V) at time t
+proc model_at {raw t} {
+    set p [raw::plot [raw::read $raw] Transient*]
+    set v [wave::diff [raw::vec $p v(voutp)] [raw::vec $p v(voutn)]]
+    wave::at [raw::vec $p time] $v $t
+}
+
+# the phi2 edges of model_steps.stim
+set ::e1 50.25e-9
+set ::e2 302.25e-9
+
+# ---- known answers ----
+
+test model-1.1 {one pole, tau 4 ns, both polarities: 1 mV at td + 4 ln(1000) = 28.63 ns} -constraints model -body {
+    lassign [run_model model_single_pole.par] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    set want [expr {1.0 + 4.0 * log(1000.0)}]
+    lassign [model_settle $raw] sp sn
+    list [near $sp $want 0.05] [near $sn $want 0.05]
+} -result {ok ok}
+
+test model-1.2 {finite gain: the phase ends at 2 vs/(1 + 1/(A0 beta)), each sign} -constraints model -body {
+    lassign [run_model model_finite_gain.par] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    set want [expr {1.0 / (1.0 + 1.0 / 50.0)}]
+    list [near [model_at $raw 240e-9] $want 1e-5] [near [model_at $raw 490e-9] [expr {-$want}] 1e-5]
+} -result {ok ok}
+
+test model-1.3 {held at zero in p1 and before td; starts from zero each phase} -constraints model -body {
+    lassign [run_model model_single_pole.par] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    # before the first edge, between td and the edge, and in the sampling phase between
+    list [near [model_at $raw 45e-9] 0 1e-12] [near [model_at $raw [expr {$::e1 + 0.9e-9}]] 0 1e-12] \
+        [near [model_at $raw 280e-9] 0 1e-12] \
+        [near [model_at $raw [expr {$::e2 + 5e-9}]] [expr {-(1 - exp(-1.0))}] 1e-3]
+} -result {ok ok ok ok}
+
+# the doublet's closed loop: den(s) = (1 + s/w1)(1 + s/w2) + beta A0 + beta Af s/w1,
+# num(s) = 2 beta (A0 + Af s/w1); the step's slow term is vs num(s)/(s den'(s)) at the
+# root nearer zero
+proc doublet_expect {a0 fp1 fz fp2 beta vs} {
+    set pi 3.14159265358979
+    set w1 [expr {2 * $pi * $fp1}]
+    set w2 [expr {2 * $pi * $fp2}]
+    set af [expr {$a0 * $fp1 / $fz}]
+    set a [expr {1.0 / ($w1 * $w2)}]
+    set b [expr {1.0 / $w1 + 1.0 / $w2 + $beta * $af / $w1}]
+    set c [expr {1.0 + $beta * $a0}]
+    set s [expr {(-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
+    set num [expr {2 * $beta * ($a0 + $af * $s / $w1)}]
+    set dden [expr {2 * $a * $s + $b}]
+    return [list [expr {abs($vs * $num / ($s * $dden)) * 100.0}] [expr {-1e9 / $s}]]
+}
+
+test model-1.4 {doublet: the tail's size and time constant, each polarity} -constraints model -body {
+    lassign [run_model model_doublet.par] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    lassign [doublet_expect 808 1e6 2.02e6 1e8 0.5 0.5] pct tau
+    set p [raw::plot [raw::read $raw] Transient*]
+    set t [raw::vec $p time]
+    set v [wave::diff [raw::vec $p v(voutp)] [raw::vec $p v(voutn)]]
+    set r1 [doublet::tail_pct $t $v $::e1 [expr {$::e1 + 20e-9}] [expr {$::e1 + 195e-9}] 1.0]
+    set r2 [doublet::tail_pct $t $v $::e2 [expr {$::e2 + 20e-9}] [expr {$::e2 + 195e-9}] -1.0]
+    list [expr {$pct > 0.1 && $pct < 1.0}] \
+        [near [dict get $r1 pct] $pct [expr {0.02 * $pct}]] \
+        [near [expr {[dict get $r1 tau] * 1e9}] $tau [expr {0.02 * $tau}]] \
+        [near [dict get $r2 pct] $pct [expr {0.02 * $pct}]] \
+        [near [expr {[dict get $r2 tau] * 1e9}] $tau [expr {0.02 * $tau}]]
+} -result {1 ok ok ok ok}
+
+test model-1.5 {slew: +0.1 V/ns up, -0.2 V/ns down, not swapped} -constraints model -body {
+    lassign [run_model model_slew.par] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    # from td (1 ns after the edge): 3 ns of ramp
+    list [near [model_at $raw [expr {$::e1 + 4e-9}]] 0.3 0.003] \
+        [near [model_at $raw [expr {$::e2 + 4e-9}]] -0.6 0.006] \
+        [near [model_at $raw [expr {$::e1 + 6e-9}]] 0.5 0.005]
+} -result {ok ok ok}
+
+test model-1.6 {the model prints each parameter with the bench that gave it} -constraints model -body {
+    lassign [run_model model_single_pole.par] code out raw
+    list $code [regexp {gainstage model: beta 0\.5, test case} $out]
+} -result {0 1}
+
+# ---- inputs that must be refused ----
+
+foreach {name par why} {
+    2.1 model_missing.par {has no sr_neg}
+    2.2 model_garbled.par {not a number}
+    2.3 model_novalue.par {no value}
+    2.4 model_twice.par {given twice}
+    2.5 model_unknown.par {unknown parameter}
+} {
+    test model-$name "$par: refused, no raw file" -constraints model -body {
+        lassign [run_model $par] code out raw
+        list [expr {$code != 0}] [string match "*$why*" $out] [file exists $raw]
+    } -result {1 1 0}
+}
+
+test model-2.6 {no parameter file at all} -constraints model -body {
+    set code [catch {exec vvp -n $::model_vvp +stim=[case model_steps.stim] \
+        +raw=[file join $::meas_tmp none.raw] +from=0 +to=1e-9 +dt=1e-11 +vdd=1.8 +vcm=0.8 2>@1} out]
+    list $code [string match "*no parameter file*" $out]
+} -result {1 1}
+
+test model-2.7 {a step over 10 ps} -constraints model -body {
+    lassign [run_model model_single_pole.par +step_ps=20] code out raw
+    list [expr {$code != 0}] [string match "*not in (0, 10\]*" $out]
+} -result {1 1}
+
+test model-2.8 {a garbled stimulus line} -constraints model -body {
+    set stim [file join $::meas_tmp bad.stim]
+    set f [open $stim w]; puts $f "0 0 0 0\n1e-9 2 0 0.5"; close $f
+    set code [catch {exec vvp -n $::model_vvp +params=[case model_single_pole.par] +stim=$stim \
+        +raw=[file join $::meas_tmp bad.raw] +from=0 +to=1e-9 +dt=1e-11 +vdd=1.8 +vcm=0.8 2>@1} out]
+    list $code [string match "*expected \"time phi1 phi2 vin\"*" $out]
+} -result {1 1}
+
+# ---- the NCFF fit ----
+
+# ncff_data g af p1 p2 -- the form at 20 points a decade, 1 kHz to 300 MHz
+proc ncff_data {g af p1 p2} {
+    set fs {}; set hs {}
+    for {set k 0} {$k <= 109} {incr k} {
+        set f [expr {1e3 * 10 ** ($k / 20.0)}]
+        lappend fs $f
+        lappend hs [ncff::Model $f $g $af $p1 $p2]
+    }
+    list $fs $hs
+}
+
+test model-3.1 {fit: a left-half-plane p1 recovered (z/p2 1.5)} -body {
+    # p1 30 kHz, p2 20 MHz, Af 6: z = 30e3 (1 + G/6) = 30 MHz, G = 5994
+    lassign [ncff_data 5994 6 30e3 20e6] fs hs
+    set r [ncff::fit $fs $hs]
+    list [near [dict get $r p1] 30e3 30] [near [dict get $r p2] 20e6 2e4] \
+        [near [dict get $r fz] 30e6 3e4] [near [dict get $r a0] 6000 6] \
+        [expr {[dict get $r err_db] < 0.01 && [dict get $r err_deg] < 0.1}]
+} -result {ok ok ok ok 1}
+
+test model-3.2 {fit: a right-half-plane p1 (A0 < 0) recovered} -body {
+    lassign [ncff_data -5000 9 -80e3 18e6] fs hs
+    set r [ncff::fit $fs $hs]
+    list [near [dict get $r p1] -80e3 80] [near [dict get $r p2] 18e6 1.8e4] \
+        [near [dict get $r a0] -4991 5] [near [dict get $r fz] [expr {-80e3 * (1 - 5000 / 9.0)}] 4e4]
+} -result {ok ok ok ok}
+
+test model-3.3 {fit: the worst error is reported (an extra pole at 200 MHz)} -body {
+    lassign [ncff_data 5994 6 30e3 20e6] fs hs
+    set hx {}
+    foreach f $fs h $hs {
+        # times 1/(1 + j f/200 MHz)
+        set x [expr {$f / 200e6}]
+        lassign $h hr hi
+        lappend hx [list [expr {($hr + $hi * $x) / (1 + $x * $x)}] [expr {($hi - $hr * $x) / (1 + $x * $x)}]]
+    }
+    set r [ncff::fit $fs $hx]
+    expr {[dict get $r err_deg] > 1.0}
+} -result 1
+
+test model-3.4 {fit: too few points, a zero and a non-number refused} -body {
+    lassign [ncff_data 5994 6 30e3 20e6] fs hs
+    set e1 [catch {ncff::fit [lrange $fs 0 9] [lrange $hs 0 9]} m1]
+    set e2 [catch {ncff::fit $fs [lreplace $hs 5 5 {0 0}]} m2]
+    set e3 [catch {ncff::fit $fs [lreplace $hs 5 5 {1.0 nan}]} m3]
+    list $e1 $e2 $e3 [string match "*need 20*" $m1] [string match "*zero*" $m2] [string match "*not finite*" $m3]
+} -result {1 1 1 1 1 1}
+
+# ---- the bench's measures on made-up transients ----
+
+# tplot names vectors -- a transient plot as raw::read gives it
+proc tplot {args} {
+    set vars {}
+    set data [dict create]
+    foreach {n v} $args { lappend vars $n; dict set data $n $v }
+    dict create name "Transient Analysis" flags real vars $vars data $data
+}
+
+# ramps: phi2 rises through 0.9 V at e; vod ramps at +up (from e + 0.5 ns, 5 ns long)
+# or -down; sampled every 10 ps
+proc ramp_plot {e1 up e2 down} {
+    set t {}; set p2 {}; set vp {}; set vn {}; set sw {}
+    for {set k 0} {$k <= 25000} {incr k} {
+        set x [expr {1.5e-6 + $k * 10e-12}]
+        lappend t $x
+        set c 0.0
+        foreach e [list $e1 $e2] {
+            if {$x >= $e - 0.25e-9 && $x < $e + 40e-9} {
+                set c [expr {min(1.8, 1.8 * ($x - $e + 0.25e-9) / 0.5e-9)}]
+            }
+        }
+        lappend p2 $c
+        lappend sw [expr {$c > 0 ? 1.8 : 0.0}]
+        set v 0.0
+        if {$x > $e1 + 0.5e-9 && $x < $e1 + 40e-9} {
+            set v [expr {$up * 1e9 * min($x - $e1 - 0.5e-9, 5e-9)}]
+        }
+        if {$x > $e2 + 0.5e-9 && $x < $e2 + 40e-9} {
+            set v [expr {-$down * 1e9 * min($x - $e2 - 0.5e-9, 5e-9)}]
+        }
+        lappend vp [expr {0.8 + $v / 2}]
+        lappend vn [expr {0.8 - $v / 2}]
+    }
+    tplot time $t v(voutp) $vp v(voutn) $vn v(phi2) $p2
+}
+
+test model-4.1 {slew: +0.3 and -0.5 V/ns, then the other way round} -body {
+    set a [bench::Slew [ramp_plot 1.5545e-6 0.3 1.6545e-6 0.5] 1.8]
+    set b [bench::Slew [ramp_plot 1.5545e-6 0.5 1.6545e-6 0.3] 1.8]
+    list [near [lindex $a 0] 0.3e9 1e6] [near [lindex $a 1] 0.5e9 1e6] \
+        [near [lindex $b 0] 0.5e9 1e6] [near [lindex $b 1] 0.3e9 1e6]
+} -result {ok ok ok ok}
+
+test model-4.2 {slew: an output that moves less than 1 V is refused} -body {
+    list [catch {bench::Slew [ramp_plot 1.5545e-6 0.1 1.6545e-6 0.5] 1.8} msg] \
+        [string match "*moved the output*" $msg]
+} -result {1 1}
+
+# phi2 edges at 1050.25 and 1302.25 ns; the switches' p2 0.7 and 0.8 ns later
+proc delay_plot {d1 d2} {
+    set t {}; set c {}; set p {}
+    for {set k 0} {$k <= 60000} {incr k} {
+        set x [expr {1.0e-6 + $k * 10e-12}]
+        lappend t $x
+        set a 0.0; set b 0.0
+        foreach e {1050.25e-9 1302.25e-9} d [list $d1 $d2] {
+            if {$x > $e - 0.25e-9 && $x < $e + 100e-9} {
+                set a [expr {min(1.8, 1.8 * ($x - $e + 0.25e-9) / 0.5e-9)}]
+            }
+            if {$x > $e + $d - 0.1e-9 && $x < $e + 100e-9} {
+                set b [expr {min(1.8, 1.8 * ($x - $e - $d + 0.1e-9) / 0.2e-9)}]
+            }
+        }
+        lappend c $a
+        lappend p $b
+    }
+    tplot time $t v(phi2) $c v(xdut.xcore.p2) $p
+}
+
+test model-4.3 {td: the mean of 0.7 and 0.8 ns} -body {
+    near [bench::Delay [delay_plot 0.7e-9 0.8e-9] 1.8] 0.75e-9 2e-12
+} -result ok
+
+test model-4.4 {td: a p2 that does not follow the edge is refused} -body {
+    list [catch {bench::Delay [delay_plot 0.7e-9 6e-9] 1.8} msg] [string match "*does not rise*" $msg]
+} -result {1 1}
+
+test model-4.5 {stimulus: one line at zero and one at each clock edge, with vin there} -body {
+    set t {0 1e-9 2e-9 3e-9 4e-9 5e-9}
+    set s [bench::Stimulus [tplot time $t v(phi1) {0 1.8 1.8 0 0 0} v(phi2) {0 0 0 0 1.8 0} \
+        v(vinp) {0.8 0.9 1.0 1.0 1.0 0.8} v(vinn) {0.8 0.7 0.6 0.6 0.6 0.8}] 1.8 10e-9]
+    lrange [split [string trim $s] \n] 1 end
+} -result {{0 0 0 0} {5e-10 1 0 0.1} {2.5e-09 0 0 0.4} {3.5e-09 0 1 0.4} {4.5e-09 0 0 0.2}}
+
+# the scratch files of these tests
+foreach f [glob -nocomplain -directory $::meas_tmp model.vvp model_*.raw bad.stim bad.raw none.raw] {
+    file delete -force $f
+}
+
+cleanupTests

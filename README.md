@@ -126,6 +126,7 @@ make corners-extra                        # block benches at 22 crossings -> doc
 make corners-extra CROSSINGS="sf_0_1.62_nom"   # some of them -> build/corners/corners-extra.md
 make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
 make pex SIM=settle                       # make sim with the drawn cells extracted (draws them first)
+make model CORNER=ss_hot                  # the model against the transistors at a lock corner
 make test                                 # layouts, measurement tests, signoff run, pending list
 ```
 
@@ -146,6 +147,10 @@ only another configuration holds (`cmfb` in `signoff/sc_cmfb.toml`, `ota` in
 runs the stage, settle, noise, OTA, switch, clock-driver and CMFB benches the same way at
 22 crossings of the specification's ranges (`scripts/corners_extra.tcl`) and rewrites
 `doc/corners-extra.md` from what signoff printed.
+`make model` (CORNER one of the lock's corners, default tt) draws the layouts, runs the
+command bench `model` (`model/bench.tcl`) through `signoff sim` on the extracted core and
+prints the model's parameters, each with the bench that gave it, and its settling against
+the transistors' (`settle_err_pct`, row `model_settle`).
 `make test` draws the layouts, runs the tcltest suite of the Tcl measurements in `meas/`
 (`tests/`), then `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`. CI (`.ci/run`) calls `make test`.
@@ -171,6 +176,8 @@ schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells)
 - `tests/faults/` the planted faults (patches applied by signoff to a copy)
 - `meas/` Tcl measurements (raw-file reader, settling, gain, doublet) used by the
   benches' post scripts; `tests/` their tcltest suite, inputs in `tests/cases/`
+- `model/` the real-number SystemVerilog model (`gainstage.sv`), its Icarus bench
+  (`settle_tb.sv`), the NCFF fit (`fit.tcl`) and the model bench (`bench.tcl`, `make model`)
 - `signoff/` the configuration, the copy of the locked limits, the pending list
 - `doc/design_review.rst` the review table (each design-review finding, its severity, the
   fix or the reason for none, and the test or run that covers it);
