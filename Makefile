@@ -18,7 +18,7 @@ JOBS      ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim corners-extra pex test test-meas signoff pending layout model sweep-load clean
+.PHONY: sim corners-extra pex test test-meas signoff pending layout model sweep-load datasheet clean
 
 # the drawn cells of the core (layout/CELL.tcl, Magic in batch)
 LAYOUT_CELLS := ncff_ota sc_cmfb
@@ -65,9 +65,16 @@ model: layout
 	signoff sim signoff/gainstage.toml model --corner '$(CORNER)' -j 1 --out $(MODEL_OUT)
 	@grep -h '^gainstage model:\|^model bench: A0' $(MODEL_OUT)/spec/model/'$(CORNER)'/command.log
 
-# parts of the specification not built yet (listed in signoff/pending)
-sweep-load:
-	@echo "make $@: not built yet; see signoff/pending"; exit 1
+# settling against the next stage's load, 0.5-5 pF at the lock's five corners, transistors
+# (extracted core) and model from the model bench, 3 runs at once: rewrites doc/sweep-load.md
+# and doc/sweep-load.png (scripts/sweep_load.tcl; runs in build/sweep/)
+sweep-load: layout
+	tclsh scripts/sweep_load.tcl
+
+# doc/datasheet.md and its plots from the whole run in build/signoff/gainstage/ (make test or
+# signoff run signoff/gainstage.toml first; the other configurations' runs beside it)
+datasheet:
+	python3 scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -108,11 +108,14 @@ in `signoff/pending`.
 
 Needs ngspice 45, tclsh with tcltest, GNU make, Magic, netgen and KLayout, the SKY130 kit
 (sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make
-corners-extra` also needs tcllib (its sha256 package). Two commands:
+corners-extra` also needs tcllib (its sha256 package), `make sweep-load` tcllib (csv) and
+matplotlib, `make datasheet` Python 3.11 with numpy and matplotlib. The commands:
 
 ```
 sudo apt-get install -y make tcl
 export PDK_ROOT=/path/to/the/folder/holding/sky130A
+sudo apt-get install -y tcllib                 # make corners-extra and make sweep-load
+python3 -m pip install matplotlib numpy         # make sweep-load and make datasheet (plots)
 ```
 
 ## Use
@@ -127,6 +130,8 @@ make corners-extra CROSSINGS="sf_0_1.62_nom"   # some of them -> build/corners/c
 make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
 make pex SIM=settle                       # make sim with the drawn cells extracted (draws them first)
 make model CORNER=ss_hot                  # the model against the transistors at a lock corner
+make sweep-load                           # settling at 0.5-5 pF loads -> doc/sweep-load.md, .png
+make datasheet                            # doc/datasheet.md and its plots, after a whole run
 make test                                 # layouts, measurement tests, signoff run, pending list
 ```
 
