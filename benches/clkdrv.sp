@@ -21,15 +21,16 @@ vper tper 0 {1/fclk}
 * sc_cmfb.spice), about 1.8 fF per um of gate at L = 0.15 um (W L Cox and both overlaps);
 * the cell holds its own estimate of the lines to them
 .subckt swloads p1e p1eb p1d p1db p2 p2b
-* p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8 um; p1eb: S3 PMOS 2 x 75, S6 80 um
-cp1e p1e 0 360f
-cp1eb p1eb 0 410f
-* S1 4 x 75 um each device, CMFB transfer switches 2 cells x 4 x 12 um
-cp1d p1d 0 720f
-cp1db p1db 0 720f
-* S2 NMOS 2 x 60, S4 2 x 130 each device, CMFB refresh 2 x 4 x 12 um; p2b also S5 60 um
-cp2 p2 0 860f
-cp2b p2b 0 870f
+* p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8, CMFB transfer 4 x 16 and its PMOS dummy 20 um;
+* p1eb: S3 PMOS 2 x 75, S6 80, CMFB transfer 4 x 16 and its NMOS dummy 20 um
+cp1e p1e 0 510f
+cp1eb p1eb 0 560f
+* S1 4 x 75 um each device
+cp1d p1d 0 540f
+cp1db p1db 0 540f
+* S2 NMOS 2 x 60, S4 2 x 130 each device, CMFB refresh 4 x 16 um; p2b also S5 60 um
+cp2 p2 0 800f
+cp2b p2b 0 810f
 .ends swloads
 
 xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv

@@ -25,7 +25,7 @@ rpbb pbbs pbb 50
 vper tper 0 {1/fclk}
 
 * sensed nodes: common mode vcm + 50 mV, 100 mV across the pair (the law holds the
-* common mode only); 1 kOhm and {cload} a side, as the outputs that sc_cmfb #2 senses
+* common mode only); 1 kOhm and {cload} a side, as the stage's outputs
 vsp sps 0 {vcm+0.05+0.05}
 rsp sps sp 1k
 csp sp 0 {cload}
@@ -41,11 +41,12 @@ rvbref vbrefs vbref 1k
 
 xdut sp sn ctl vref vbref pa pab pb pbb vdd 0 sc_cmfb
 
-* control-node load: the first-stage loads that sc_cmfb #1 drives (spice/ncff_ota.spice,
-* xm6 and xm7; the heavier of the two loops), source and drain at vdd: inverted over the
-* whole range of ctl, about 200 fF, a little more than the same gates in the stage
-xml1 vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
-xml2 vdd ctl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
+* control-node load: the gates on cmc2 in the OTA (spice/ncff_ota.spice: the NMOS loads
+* xm10, xm11 and the sense device xmg), source and drain at vss: inverted over the range
+* of ctl, a little more than the same gates in saturation in the stage
+xml1 vss ctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xml2 vss ctl vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xml3 vss ctl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start
 .ic v(ctl)=0.3

@@ -1,19 +1,7 @@
 loop bench: loop gains of the stage held in the amplify phase (Tian's probe)
-*
-* Figures:
-*   pm_diff_deg  differential loop at the OTA inputs: 180 + phase of T where |T| falls
-*                through 1 (printed only if it does)
-*   pm_cm_deg    once per common-mode loop that has a 0 dB crossing: the input common
-*                mode at the OTA inputs, the first-stage CMFB at cmc1, the output CMFB
-*                at cmc2
-*   fu_diff_mhz, t0_diff_db  the differential loop's crossover and its gain at 1 kHz
-* The stage is held in p2 with the DC fixtures of DR-2 (benches/held_p2.inc); the deck
-* first checks the operating point (held_p2.inc) and prints no figure if it is off.
-* Tian: two AC runs per loop, voltage then current injection at the probe; with
-* A = i(probe) and B = v(x) of the first, C and D of the second,
-* T = -1/(1 - 1/(2(AD - BC) + B + C)). For the differential loop the probes carry
-* +-1/2 V and +-1 A (Vd = vp - vn, Id = (ip - in)/2); for the input common mode
-* +1 V and +1/2 A each (Vc = (vp + vn)/2, Ic = ip + in).
+* Tian: voltage then current injection at the probe, A = i(probe), B = v(o) of the first
+* run, C and D of the second: T = -1/(1 - 1/(2(AD - BC) + B + C)).
+* Differential: +-1/2 V and +-1 A at the OTA inputs; input CM: +1 V and +1/2 A each.
 
 .include spice/gainstage.spice
 .include benches/held_p2.inc
@@ -38,6 +26,9 @@ let d1 = v(xpo) - v(xno)
 let td = -1/(1 - 1/(2*({$pv}.a1*d1 - {$pv}.b1*c1) + {$pv}.b1 + c1))
 let tddb = db(td)
 let tdph = cph(td)*180/pi
+* the differential loop's gain and phase, for the datasheet's plot
+set filetype=ascii
+write loop.raw tddb tdph
 meas ac t0d find tddb at=1e3 > loop_meas.log
 echo "t0_diff_db = $&t0d"
 if tddb[0] gt 0
@@ -78,29 +69,7 @@ if tcdb[0] gt 0
 else
   echo "loop bench: input common-mode loop has no 0 dB crossing (gain below 1 at 1 kHz)"
 end
-* ---- first-stage CMFB, probe at cmc1 ----
-alter vpc1 acmag=1
-ac dec 20 1k 10g
-let a3 = i(vpc1)
-let b3 = v(cmc1o)
-set pv = $curplot
-alter vpc1 acmag=0
-alter ipc1 acmag=1
-ac dec 20 1k 10g
-let c3 = i(vpc1)
-let d3 = v(cmc1o)
-alter ipc1 acmag=0
-let t1 = -1/(1 - 1/(2*({$pv}.a3*d3 - {$pv}.b3*c3) + {$pv}.b3 + c3))
-let t1db = db(t1)
-let t1ph = cph(t1)*180/pi
-if t1db[0] gt 0
-  meas ac ph1 find t1ph when t1db=0 fall=1 > loop_meas.log
-  let pm1 = 180 + ph1
-  echo "pm_cm_deg = $&pm1"
-else
-  echo "loop bench: first-stage CMFB loop (cmc1) has no 0 dB crossing"
-end
-* ---- output CMFB, probe at cmc2 ----
+* ---- output CM loop, probe at cmc2: sense to every actuator (XR-1) ----
 alter vpc2 acmag=1
 ac dec 20 1k 10g
 let a4 = i(vpc2)
@@ -115,12 +84,18 @@ alter ipc2 acmag=0
 let t2 = -1/(1 - 1/(2*({$pv}.a4*d4 - {$pv}.b4*c4) + {$pv}.b4 + c4))
 let t2db = db(t2)
 let t2ph = cph(t2)*180/pi
+* its gain at 1 MHz, amplify phase held
+meas ac tcm1m find t2db at=1e6 > loop_meas.log
+echo "cm_loop_gain_db = $&tcm1m"
 if t2db[0] gt 0
   meas ac ph2 find t2ph when t2db=0 fall=1 > loop_meas.log
+  meas ac fu2 when t2db=0 fall=1 > loop_meas.log
   let pm2 = 180 + ph2
+  let fum2 = fu2/1e6
   echo "pm_cm_deg = $&pm2"
+  echo "fu_cm_out_mhz = $&fum2"
 else
-  echo "loop bench: output CMFB loop (cmc2) has no 0 dB crossing"
+  echo "loop bench: output CM loop (cmc2) has no 0 dB crossing"
 end
 .endc
 .end

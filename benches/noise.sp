@@ -24,8 +24,10 @@ let cval = mag(i(vct))/(2*pi*1e6)
 set pac = $curplot
 * the held stage: OTA, closed S2 and S4, bias; 10 GHz is past 10 f_u at every corner
 noise v(voutp,voutn) vsup dec 20 1k 10g
-write noise.raw noise1.onoise_spectrum
-setplot noise2
+set pint = $curplot
+setplot previous
+write noise.raw onoise_spectrum
+setplot $pint
 * the plan's bound on the top-plate parasitic plus the OTA input (architecture.md section 1)
 let cp = 0.2e-12
 let cval = {$pac}.cval

@@ -1,7 +1,7 @@
 offset bench: input-referred offset of the clocked stage, one mismatch sample a run
-* The clocked stage (benches/clocked.inc) at zero input. The common modes are read at the
-* end of a sampling phase, with the outputs and o1 shorted by S5 and S6: the state that
-* each amplify phase starts from.
+* The clocked stage (benches/clocked.inc) at zero input. The output common mode is read at
+* the end of a sampling phase, the outputs shorted by S5: where the CM law is enforced, and
+* the state each amplify phase starts from.
 
 .include spice/gainstage.spice
 
@@ -22,13 +22,9 @@ let vos = (vo1 + vo2 + vo3)/3/2*1e3
 * output offset / 2, mV, signed: the row takes the sigma of the samples
 echo "vos_mv = $&vos"
 let ocmt = 0.5*(v(voutp) + v(voutn)) - v(vcm)
-let o1cmt = 0.5*(v(xdut.o1p) + v(xdut.o1n)) - v(xdut.xcore.vcm1)
 meas tran ocm find ocmt at=$&tcm > offset_meas.log
-meas tran o1cm find o1cmt at=$&tcm > offset_meas.log
 let cmo = ocm*1e3
-let cm1 = o1cm*1e3
-* output CM minus vcm, first-stage CM minus vcm1, mV, signed (LR-2, LR-5)
+* output CM minus vcm, mV, signed (LR-2, LR-5)
 echo "cm_out_mv = $&cmo"
-echo "cm_o1_mv = $&cm1"
 .endc
 .end

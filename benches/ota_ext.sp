@@ -17,6 +17,13 @@ op
 echo "ota_ext bench: outputs $&v(outp) $&v(outn), first stage $&v(o1p) $&v(o1n)"
 ac dec 20 10 10g
 let a = v(outp) - v(outn)
+* conditioning (XR-4): the balanced drive's output CM stays 40 dB under the DM
+let cmdm = vecmax(db(0.5*(v(outp) + v(outn))) - db(a))
+echo "ota_ext bench: output CM at most $&cmdm dB from the DM"
+if cmdm gt -40
+  echo "ota_ext bench: the output CM comes within 40 dB of the DM (ill-conditioned AC solve); no figure"
+  quit 1
+end
 let adb = db(a)
 let are = real(a)
 let aph = cph(a)*180/pi

@@ -26,6 +26,6 @@ tran 0.1n $&tstop
 set filetype=ascii
 let heldp = v(bpp) - v(tpp)
 let heldn = v(bpn) - v(tpn)
-write stage.raw v(vinp) v(vinn) v(voutp) v(voutn) v(phi1) v(phi2) v(n1e) heldp heldn v(xdut.xp) v(xdut.xn) v(xdut.p1e)
+write stage.raw v(vinp) v(vinn) v(voutp) v(voutn) v(vcm) v(phi1) v(phi2) v(n1e) heldp heldn v(xdut.xp) v(xdut.xn) v(xdut.p1e)
 .endc
 .end

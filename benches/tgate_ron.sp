@@ -13,7 +13,7 @@ tgate_ron: on-resistance of each switch position against the level it passes
 .param w_s4n=130  w_s4p=130
 .param w_s5n=60   w_s5p=0.42
 .param w_s6n=80   w_s6p=80
-.param w_cmn=12   w_cmp=12
+.param w_cmn=16   w_cmp=16
 .param w_ffn=8    w_ffp=0.42
 
 * supply; every enable at vdd, every complement at vss
@@ -137,8 +137,8 @@ else
   if vecmin(r7) > 0
     let f = vecmax(r7)
     echo "ron_cmfb_ohm = $&f"
-    * times Cr (200 fF, spice/sc_cmfb.spice), ns (LR-2)
-    let tcr = f*200e-15*1e9
+    * times Cr (300 fF, spice/sc_cmfb.spice), ns (LR-2)
+    let tcr = f*300e-15*1e9
     echo "cmfb_ron_cr_ns = $&tcr"
   else
     echo "ERROR tgate_ron: CMFB switch current of the wrong sign"

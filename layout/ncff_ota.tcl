@@ -14,13 +14,15 @@
 #   metal-1 rails; the rings of a row stand 0.3 apart and their wells overlap.
 #   D = dummy (gate, source and drain on the ring's supply); A, B = a pair's devices.
 #        y     row                                   devices
-#   N1  5.1    D 5a 5b 5c 5d 5e D                    tail units side by side
+#   N1  5.1    D S 5a 5b 5c 5d 5e D                  S = xmg (output CM sense, a tail unit),
+#                                                    the tail units side by side
 #   N2  16.3   D A B B A D                           xm1/xm2, 2 units of 2 fingers each
 #   N3  25.1   D A B B A D                           xm3/xm4, 2 units of 2 fingers each
 #   S6n 32.6   one unit of 16 fingers                xs6's NMOS
 #   S6p 41.1   one unit of 16 fingers                xs6's PMOS
 #   P1  49.6   D A B A B A B A B A B D               xm6c/xm7c, single fingers
-#   P2  58.0   D A B A B A B A B A B D               xm6/xm7, single fingers
+#   P2  58.0   D X A B A B A B A B A B X D           xm6/xm7, single fingers; X = xmd, their
+#                                                    diode, one finger at each end
 #   P3  72.3   D A B A B A B A B A B D               xm8/xm9, 5 units of 3 fingers each
 #   N4  86.2   D A B A B A B A B A B D               xm10/xm11, single fingers
 #   N5  94.2   D Nn A B A B Np D                     xm12/xm13, 2 units of 5 fingers;
@@ -29,10 +31,10 @@
 #   SFp        xsfp | xsfn PMOS, 0.42 um; both refresh rows: one metal-2 track, cut
 #              between its nets, gfp's segment left and gfn's right
 #   Channels: left of the rows the p side's nets, vertical in metal 3, 1.2 apart
-#   (tail s1p d6p o1p vss outp p1 p1b gfp inp vdd, inner to outer), right of them the
-#   n side's (tail s1n d6n o1n vss outn gfn inn vdd). Further out C1 (2 x 2 MIM units,
-#   each within the generator's 30 um) level with S6p, and the level-shift capacitor
-#   above it; the right side mirrors the left.
+#   (tail s1p d6p o1p vss outp p1 p1b gfp inp cmc1 vdd, inner to outer), right of them the
+#   n side's (tail s1n d6n o1n vss outn gfn inn cmc1 vdd); cmc2 up the axis in metal 3.
+#   Further out C1 (2 x 2 MIM units, each within the generator's 30 um) level with S6p,
+#   and the level-shift capacitor above it; the right side mirrors the left.
 #   Metal 1: inside the units, and the rails. Metal 2: horizontal tracks across each
 #   row, several per net, out to the net's channel track. Metal 3: the channels.
 #   Metal 4: the capacitors' plates out to the channels. vff: one metal-3 link in the
@@ -196,6 +198,8 @@ proc abba {a b nets_a nets_b gate_a gate_b} {
 set D {dummy 1 {} {}}
 set tail {}
 foreach inst [lsort [dict keys $devs xm5*]] { lappend tail [list $inst 1 {vss tail} vbn] }
+# the output CM loop's sense device, a tail unit of its own beside the tail units
+set tail [linsert $tail 0 [list xmg 1 {vss cmc1} cmc2]]
 set rows [list \
   [list N1 [concat [list $D] $tail [list $D]]] \
   [list N2 [concat [list $D] [abba xm1 xm2 {tail s1p} {tail s1n} inp inn] [list $D]]] \
@@ -203,7 +207,8 @@ set rows [list \
   [list S6n [list [list xs6.n [lindex [size xs6.n] 3] {o1p o1n} p1]]] \
   [list S6p [list [list xs6.p [lindex [size xs6.p] 3] {o1p o1n} p1b]]] \
   [list P1 [concat [list $D] [ab xm6c xm7c {d6p o1p} {d6n o1n} vbp vbp 5] [list $D]]] \
-  [list P2 [concat [list $D] [ab xm6 xm7 {vdd d6p} {vdd d6n} cmc1 cmc1 5] [list $D]]] \
+  [list P2 [concat [list $D [list xmd 1 {vdd cmc1} cmc1]] [ab xm6 xm7 {vdd d6p} {vdd d6n} cmc1 cmc1 5] \
+                [list [list xmd 1 {vdd cmc1} cmc1] $D]]] \
   [list P3 [concat [list $D] [ab xm8 xm9 {vdd outp} {vdd outn} o1p o1n 5] [list $D]]] \
   [list N4 [concat [list $D] [ab xm10 xm11 {vss outp} {vss outn} cmc2 cmc2 5] [list $D]]] \
   [list N5 [concat [list $D [list xmnn [fingers xmnn 1] {outn outn} gfn]] \
@@ -215,9 +220,12 @@ set rows [list \
 # sides of the channel nets (inner to outer); gate-only nets end, labelled, left.
 # vss lies between o1 and out (the common source's gate and drain: no Miller coupling);
 # vdd outermost, where C1's bottom plates join it in metal 3
-set chan(left)  {tail s1p d6p o1p vss outp p1 p1b gfp inp vdd}
-set chan(right) {tail s1n d6n o1n vss outn p1 p1b gfn inn vdd}
-set gateonly {vbn vbc vbp cmc1 cmc2}
+set chan(left)  {tail s1p d6p o1p vss outp p1 p1b gfp inp cmc1 vdd}
+set chan(right) {tail s1n d6n o1n vss outn p1 p1b gfn inn cmc1 vdd}
+set gateonly {vbn vbc vbp}
+# cmc2 (gates only, N1 to N4) runs up the cell's axis in metal 3, over the rows: the same
+# distance from every p and n net, and a third of a channel track's length
+set axisnets {cmc2}
 set row_gap 1.4     ;# between the wells/taps of two rows (diff to n-well 0.34, margin)
 set chan_gap 1.5    ;# from the widest row to the first channel track
 set chan_pitch 1.2  ;# metal-3 tracks 0.6 wide, 0.6 apart
@@ -389,6 +397,11 @@ foreach r $rowinfo {
                 set x0 [expr {min($x0, $x - 0.3)}]; set x1 [expr {max($x1, $x + 0.3)}]
             }
         }
+        if {$gate in $axisnets} {
+            set x0 [expr {min($x0, -0.4)}]; set x1 [expr {max($x1, 0.4)}]
+            via via2 0.0 $y
+            lappend ::axis($gate) $y
+        }
         if {$gate in $gateonly} {
             set x0 [expr {$xout(left) - 0.5}]
             set portat($gate) [list metal2 [expr {$x0 + 0.3}] $y]
@@ -509,6 +522,12 @@ foreach key [array names reach] {
     if {$side eq "left" || ![info exists reach(left,$net)]} {
         set portat($net) [list metal3 $xv($side,$net) [expr {[lindex $ys 0] - 0.25}]]
     }
+}
+
+foreach net $axisnets {
+    set ys [lsort -real $axis($net)]
+    vwire metal3 0.0 [expr {[lindex $ys 0] - 0.4}] [expr {[lindex $ys end] + 0.4}]
+    set portat($net) [list metal3 0.0 [lindex $ys 0]]
 }
 
 # ---------------------------------------------------------------- ports

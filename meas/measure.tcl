@@ -27,6 +27,12 @@
 #   gain RAW  (options as err, --name defaults to gain_err_pct)
 #       Prints "gain_err_pct = |slope/gain - 1|*100" of a least-squares fit of
 #       the N pairs.
+#   cm RAW --outp V --outn V --ref V --clock V --vdd X --from T --count N
+#          [--before 0.5e-9] [--name cm_mv]
+#       For each falling edge of the clock (through vdd/2) at or after T:
+#       (outp + outn)/2 - ref read 'before' seconds ahead of it. Exactly N
+#       edges must exist. Prints "cm_mv = D", the deviation of largest
+#       magnitude in mV, its sign kept.
 #   doublet RAW --out V [--outn V] --clock V --vdd X --phase START:END:SIGN
 #          --from T1 --to T2 [--step 1.0]
 #       The edge as for settle; T1, T2 are absolute times with
@@ -34,7 +40,7 @@
 #       to the edge, percent of the step) and "tail_tau_ns = TAU".
 
 set measure_dir [file dirname [file normalize [info script]]]
-foreach f {raw wave settle gain doublet clock} {
+foreach f {raw wave settle gain doublet clock cm} {
     source [file join $measure_dir $f.tcl]
 }
 
@@ -52,6 +58,10 @@ namespace eval measure {
     set spec(gain) {
         --inp "" --inn "" --outp "" --outn "" --p1 "" --p2 "" --vdd "" --from ""
         --count "" --gain 2 --name gain_err_pct --before 0.5e-9
+    }
+    set spec(cm) {
+        --outp "" --outn "" --ref "" --clock "" --vdd "" --from "" --count ""
+        --before 0.5e-9 --name cm_mv
     }
     set spec(doublet) {
         --out "" --outn - --clock "" --vdd "" --phase "" --from "" --to ""
@@ -235,6 +245,30 @@ proc measure::Gain {path opts} {
     return [list [dict get $opts --name] [gain::err_pct $xs $ys [dict get $opts --gain]]]
 }
 
+proc measure::Cm {path opts} {
+    lassign [Transient $path] plot t
+    set op [raw::vec $plot [dict get $opts --outp]]
+    set on [raw::vec $plot [dict get $opts --outn]]
+    set ref [raw::vec $plot [dict get $opts --ref]]
+    set clk [raw::vec $plot [dict get $opts --clock]]
+    set level [expr {[dict get $opts --vdd] / 2.0}]
+    set from [dict get $opts --from]
+    set count [dict get $opts --count]
+    set ends [wave::cross $t $clk $level fall $from]
+    if {[llength $ends] != $count} {
+        error "[llength $ends] falling edges of [dict get $opts --clock] after $from s,\
+            expected exactly $count"
+    }
+    set before [dict get $opts --before]
+    set devs {}
+    foreach te $ends {
+        set tr [expr {$te - $before}]
+        lappend devs [expr {([wave::at $t $op $tr] + [wave::at $t $on $tr]) / 2.0
+                            - [wave::at $t $ref $tr]}]
+    }
+    return [list [dict get $opts --name] [cm::worst_mv $devs $count]]
+}
+
 proc measure::Doublet {path opts} {
     lassign [Transient $path] plot t
     set v [raw::vec $plot [dict get $opts --out]]
@@ -256,17 +290,18 @@ proc measure::Doublet {path opts} {
 proc measure::main {argv} {
     variable spec
     if {[llength $argv] < 2} {
-        error "usage: tclsh measure.tcl settle|err|gain|doublet RAWFILE options..."
+        error "usage: tclsh measure.tcl settle|err|gain|cm|doublet RAWFILE options..."
     }
     set argv [lassign $argv sub path]
     if {![info exists spec($sub)]} {
-        error "unknown subcommand \"$sub\" (settle, err, gain, doublet)"
+        error "unknown subcommand \"$sub\" (settle, err, gain, cm, doublet)"
     }
     set opts [Options $sub {*}$argv]
     switch -- $sub {
         settle  { set figs [Settle $path $opts] }
         err     { set figs [Err $path $opts] }
         gain    { set figs [Gain $path $opts] }
+        cm      { set figs [Cm $path $opts] }
         doublet { set figs [Doublet $path $opts] }
     }
     # every figure is measured before any is printed

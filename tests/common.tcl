@@ -8,7 +8,7 @@ namespace import -force ::tcltest::*
 
 if {![info exists ::meas_root]} {
     set ::meas_root [file dirname [file dirname [file normalize [info script]]]]
-    foreach f {raw wave settle gain doublet clock} {
+    foreach f {raw wave settle gain doublet clock cm} {
         source [file join $::meas_root meas $f.tcl]
     }
     # scratch files go to a folder of their own under the system's temporary

@@ -289,6 +289,45 @@ proc gen::pairs {} {
          {v(p2) voltage}} $rows
 }
 
+# ---- cm.raw: the output common mode at four hand-offs ----
+# Cycle k starts at c = 100k ns; p2 high from c+50 to c+95 (falls through vdd/2 at
+# c+95). The common mode of outa (outap, outan) and outb sits at ref + d_k from c+50.3
+# to c+95.1, with d = {-12, +3, +5, +8} mV for outa and {+8, +5, +3, -12} mV for outb;
+# ref + 50 mV from c+95.3 (what a read after the edge sees) and ref - 30 mV in
+# c..c+49.9 (what a read at the rising edge sees). ref (v(ref)) is 0.8 V; the outputs
+# carry +-0.4 V of differential, which the measure must not see.
+proc gen::cm {} {
+    set ts {}
+    set pa {}
+    set pb {}
+    set pp2 {}
+    set da {-0.012 0.003 0.005 0.008}
+    set db {0.008 0.005 0.003 -0.012}
+    for {set k 0} {$k < 4} {incr k} {
+        set c [expr {100.0 * $k}]
+        foreach dt {0 49.9 50.1 50.3 94.5 94.9 95.1 95.3 99.9} {
+            lappend ts [expr {$c + $dt}]
+        }
+        foreach var {pa pb} dv [list [lindex $da $k] [lindex $db $k]] {
+            lappend $var $c -0.03 [expr {$c + 49.9}] -0.03 [expr {$c + 50.3}] $dv \
+                [expr {$c + 95.1}] $dv [expr {$c + 95.3}] 0.05 [expr {$c + 99.9}] 0.05
+        }
+        lappend pp2 [expr {$c + 49.9}] 0.0 [expr {$c + 50.1}] 1.8 \
+            [expr {$c + 94.9}] 1.8 [expr {$c + 95.1}] 0.0
+    }
+    set rows {}
+    foreach t $ts {
+        set ref 0.8
+        set ca [expr {$ref + [pwl $t $pa]}]
+        set cb [expr {$ref + [pwl $t $pb]}]
+        lappend rows [list [expr {$t * 1e-9}] [expr {$ca + 0.2}] [expr {$ca - 0.2}] \
+            [expr {$cb - 0.2}] [expr {$cb + 0.2}] $ref [pwl $t $pp2]]
+    }
+    write cm.raw "4 hand-offs, output CM ref + {-12 3 5 8} mV (outa) and {8 5 3 -12} mV (outb)" \
+        {{time time} {v(outap) voltage} {v(outan) voltage} {v(outbp) voltage}
+         {v(outbn) voltage} {v(ref) voltage} {v(p2) voltage}} $rows
+}
+
 # ---- small files for the reader ----
 # tiny.raw: 5 points of time, v(a) = 2*t[ns], v(b) = -1 mV.
 proc gen::tiny_rows {} {
@@ -371,4 +410,5 @@ gen::twophase
 gen::final
 gen::doublet
 gen::pairs
+gen::cm
 gen::small
