@@ -31,11 +31,11 @@ xm7  d6n cmc1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=5 ad=4.176 as=4.176 
 * 20 uA, so the unit diode vbn is its replica; diode: two load fingers (2.5 x 20 = 50 uA)
 xmg  cmc1 cmc2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd  cmc1 cmc1 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-* C1: 4.5 pF MIM to vdd per side; sets z and filters first-stage noise (LR-7: 2.5 pF gave
+* C1: 4.35 pF MIM to vdd per side; sets z and filters first-stage noise (LR-7: 2.5 pF gave
 * 397 uV at ff_hot). 4.2 pF put z/p2 at 2.02 at ss_cold once the NMOS loads ran at cmc2's
 * vbn level (row ota_zero_placement, 1.1-2)
-xc1p o1p vdd sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
-xc1n o1n vdd sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
+xc1p o1p vdd sky130_fd_pr__cap_mim_m3_1 w=46.51 l=46.51
+xc1n o1n vdd sky130_fd_pr__cap_mim_m3_1 w=46.51 l=46.51
 * S6: o1 reset in p1, one start state for every amplify phase (DR-5); 80/80 um for about
 * 3 kOhm at ss_cold over 0.6-1.0 V, tau 4 ns on C1/2
 xs6  o1p o1n p1 p1b vdd vss tgate wn=80 wp=80
