@@ -1,16 +1,6 @@
 stage bench: the whole stage at 10 MS/s from power-up, 12 samples over full scale
-*
-* Figure: err_mv = worst |held - 2 (vinp - vinn)| over exactly 12 amplify phases
-* (meas/measure.tcl err, in the bench's post script): held is what the next stage's sampler
-* holds (benches/next_stage.inc), read at each falling edge of the next stage's p1e, the
-* input at the phi1 falling edge before it (design-review LR-4).
-* Figure: residue_mv = worst |xp - xn| over the same 12 periods, 0.5 ns before each
-* falling 50 % point of p1e (S3 opening, a 0.3 ns edge): the top plates' differential
-* residue of the sampling phase, frozen into the sample (about twice it reaches the
-* output; design-review LR-1).
-* Corner, vdd, temperature, {cload}, {vcm} and {fclk} come from the sign-off header.
-*
-* Sources, clocks and the input sequence: benches/clocked.inc (architecture.md section 5).
+* Loaded by the next stage's sampler (next_stage.inc); err_mv reads what it holds (LR-4).
+* Sources, clocks and the input sequence: benches/clocked.inc.
 
 .include spice/gainstage.spice
 

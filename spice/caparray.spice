@@ -1,24 +1,8 @@
-* caparray: sampling and feedback capacitors of both sides, 12 MIM units of 0.25 pF.
-*
-* Cs = Cf = 3 units = 1.25 pF per side (gain 1 + Cs/Cf = 2). Unit: cap_mim_m3_1
-* w = l = 14.28 um: (14.28 + 0.15)^2 um^2 x 2 fF/um^2 = 0.417 pF at nominal MIM.
-* 1.25 pF, not the plan's 0.75 pF: the noise at ss, 110 C with low MIM (the worst crossing)
-* fell from 398 to 362 uV, at ff_hot from 373 to 335 uV (kT/C and the amplify-phase part
-* both fall); settling at ss_hot moved from 24.9 to 25.3 ns (design-review LR-7)
-* Terminal c0 is the MIM top plate (capm), c1 the metal-3 bottom plate: the top plates,
-* which have the smaller parasitic, go to the OTA inputs xp, xn.
-*
-* Ports:
-*   xp xn     top plates (xp drives the OTA's inverting input inn, xn its inp)
-*   bsp bsn   bottom plates of Cs (p and n side)
-*   bfp bfn   bottom plates of Cf (p and n side)
-*
-* Placement (common centroid): a 5 x 3 grid, columns x = 0..4, rows y = 0..2. Each
-* capacitor's three units have the centroid (2, 1), the centre of the grid, so a linear
-* gradient of MIM thickness in x or y moves all four by the same ratio. Three grid
-* positions, (0,0), (2,1) and (4,2), are dummies drawn in the layout with both plates
-* on vss; they carry no charge and are not in this netlist. Units are listed below in
-* placement order, row by row.
+* caparray: Cs = Cf = 3 units of 0.417 pF (cap_mim_m3_1, 14.28 um) a side, gain 1 + Cs/Cf = 2.
+* 1.25 pF, not the plan's 0.75 pF, for noise: 398 -> 362 uV at ss 110 C with low MIM (LR-7).
+* Top plates (smaller parasitic) on xp, xn, the OTA inputs.
+* Common centroid on a 5 x 3 grid: each capacitor's three units centre on (2, 1); three
+* dummies, both plates on vss, are drawn in the layout only.
 
 .subckt caparray xp xn bsp bfp bsn bfn
 * row y=0:  dummy  Csp    Cfp    Csn    Cfn

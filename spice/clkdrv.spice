@@ -1,32 +1,10 @@
-* clkdrv: clock driver of the stage, from the two non-overlapping clocks to the switch gates.
-*
-* Ports:
-*   phi1 phi2  the two non-overlapping clocks, 0 -> vdd (10 MHz: 48 ns phases, 2 ns gaps)
-*   p1e  p1eb  early phase 1 and its complement: the top-plate switch S3, S6 and the
-*              feedforward refresh switches (0.36-0.41 pF of gate each)
-*   p1d  p1db  delayed phase 1 and its complement: the input switches S1 and the CMFB
-*              transfer switches (about 0.72 pF each)
-*   p2   p2b   phase 2 and its complement: S2, S4, S5 and the CMFB refresh switches (about
-*              0.87 pF each)
-*   vdd vss    supplies
-*
-* Three paths: phi1 -> p1e/p1eb, phi1 -> (delay) -> p1d/p1db, phi2 -> p2/p2b. Each path
-* ends in a matched pair: the true output through two inverters, the complement through an
-* always-on transmission gate (standing in for the first inverter's delay) and one inverter,
-* so that each switch's NMOS and PMOS gates swing together. Bottom-plate sampling: p1e must
-* fall before p1d, so that S3 is open before S1 starts to open.
-*
-* Timing targets (benches/clkdrv.sp, 50 % points, every corner):
-*   p1e/p1eb off to p1d/p1db off (margin_s3_s1_ns)   >= 0.3 ns, and short (about 1-2 ns):
-*                                                    the delay comes out of the 48 ns phase
-*   non-overlap of phase 1 (all four) and phase 2   > 0.5 ns
-*   true/complement skew                             <= 0.3 ns
-*   10-90 % output edge on the 350 fF loads          <= 1.5 ns
-* Widths are in um, L = 0.15 um (the kit minimum) except in the delay stage.
-* PMOS/NMOS width ratio 2.4-2.5 in every stage but the delay stage, for about equal rise
-* and fall.
-* Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
-* The output wire capacitances are estimates, to be replaced by extraction once drawn.
+* clkdrv: the switch phases from the two bench clocks, each a matched true/complement pair.
+* phi1 -> p1e (S3, S6, level-shift refresh, CMFB transfer) and, delayed, p1d (S1): p1e
+* falls first (bottom-plate sampling); phi2 -> p2 (S2, S4, S5, CMFB refresh), its fall
+* delayed past a next stage's p1e (LR-4). True side two inverters, complement an
+* always-on passgate and one inverter, so each switch's NMOS and PMOS gates swing together.
+* Targets (benches/clkdrv.sp): S3 before S1 >= 0.3 ns, non-overlap > 0.5 ns, skew <= 0.3 ns,
+* edges <= 1.5 ns. L = 0.15 but in the delay stages; PMOS/NMOS 2.4-2.5.
 
 .subckt clkdrv phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss lq=0.8
 
@@ -54,7 +32,7 @@ xemp et en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.
 * and diffusion load give about the inverter's delay (true/complement skew)
 xegn ec vdd en2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xegp ec vss en2 vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* final inverters on p1e and p1eb: 0.36-0.41 pF of switch gates each
+* final inverters on p1e and p1eb: 0.51-0.56 pF of switch gates each
 xeftn p1e et vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xeftp p1e et vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xefcn p1eb ec vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -81,7 +59,7 @@ xqmp qt ql1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.
 * complement side: always-on passgate ql1 -> qc, same widths as xqm, matching its delay
 xqgn qc vdd ql1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xqgp qc vss ql1 vdd sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 ad=1.073 as=1.073 pd=7.98 ps=7.98
-* final inverters on p2 and p2b: the largest loads, about 0.87 pF each (S4 at 130 um), so
+* final inverters on p2 and p2b: the largest loads, about 0.8 pF each (S4 at 130 um), so
 * the widest drivers; edge about 1.2 ns at ss_cold (limit 1.5 ns)
 xqftn p2 qt vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xqftp p2 qt vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
@@ -110,8 +88,7 @@ xdmp dt dl1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.
 * complement side: always-on passgate dl1 -> dc, same widths as xdm, matching its delay
 xdgn dc vdd dl1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xdgp dc vss dl1 vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* final inverters on p1d and p1db: about 0.72 pF each (S1 at 75 um, the CMFB transfer
-* switches)
+* final inverters on p1d and p1db: about 0.54 pF each (S1 at 75 um)
 xdftn p1d dt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdftp p1d dt vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdfcn p1db dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -3,6 +3,104 @@
 Each entry: what was seen, why, what was changed. Figures are from schematic
 simulations (plain ngspice decks or `signoff sim`), at the corner named.
 
+## Output common-mode loop (XR-1)
+
+Figures from plain ngspice decks on the stage with the drawn OTA and CMFB extracted
+(signoff's start-up settings), and from `signoff sim` where named.
+
+**Output CM 45-61 mV above vcm where the next stage samples it, at every corner.** The
+output CM loop acted only through the NMOS loads (1.1 mS) on an output node that the
+feedforward pair holds low-impedance in p2 (through Cf, the top plates and the level
+shift): loop gain -7.6 to -10.3 dB, so the charge the p1e edge puts on the feedforward
+gates stayed in the output CM. Fix: the sensed CM (cmc2) also drives the first-stage
+loads, through a sense device into their mirror diode (xmg, xmd in the OTA), so the common
+source acts on it; the first stage's own SC CMFB goes. cm_loop_gain 23.4-25.4 dB.
+
+**A passive SC sense cannot act on the first-stage loads directly.** Loads' gate up, o1
+down, the common source's current up, the outputs up: the path from the loads' gate to
+the output CM is non-inverting, and Cc gives the sense the same sign, so a split of the
+loads on the sensed node (architecture.md section 1) closes positive feedback. Found by
+tracing signs; the sense device and its diode give the inversion.
+
+**First try: the output CM rang at about 60 MHz in p1 (0.55-0.98 V) and ended p2 90 mV
+low at ss_hot.** The NMOS loads were moved to a fixed bias. In p1 the outputs are shorted
+and the feedforward gates tied to vff, so the output CM node is high-impedance and the
+two-stage loop has two low poles. Fix: the NMOS loads stay on cmc2, which keeps the node
+low-impedance in p1 (the loop then settles inside p1 at every corner).
+
+**The hand-off CM 38-43 mV low at tt with the loop's gain in place.** The two ctl-side
+transfer switches' charge lands on cmc2 at the end of p1; with ctl held by the loop it
+moves the output CM by Q/(2 Cc). The injection dummies, sized (24 um) for cmc1's 0.4 V level
+in the old first-stage loop, over-cancelled at the vbn level (0.67-0.75 V): no dummies +65
+mV, 12 um +14 mV, 24 um -38 mV at tt. Fix: dummies at 1.25 times the switches' width
+(15 um for 12 um): -2 to +3 mV at tt, ss_cold, ff_hot; 20 um with the 16 um switches.
+
+**Outputs railed to 0 V for 200-350 ns after the supply ramp, hand-off CM 19-25 mV at
+period 6 (ss_cold).** During the ramp the outputs sit near vcm (charged from the vcm pin
+through the PMOS switches), the sense device is on while the diode has little supply, so
+the first-stage loads turn full on and o1 winds up to vdd; the input pair stays off until
+vcmi has charged the top plates (60 uA into about 7 pF); the law then closes at
+Cc/(Cc + Cr) a period. Fix: vcmi's leg at six units (120 uA) and Cr at 300 fF (transfer
+switches 16 um for Ron Cr <= 5 ns): 3.5 mV at period 6, ss_cold.
+
+**Output CM loop gain 21.8 dB at ff_hot once extracted (22.8-24.1 on the schematic).** The
+cmc2 tracks in both channels added 72 fF to the sense node, 9 fF of it to cmc1 beside it.
+Fix: cmc2 up the cell's axis in metal 3, over the rows (43 fF, the same distance from p
+and n nets): 23.7 dB. Running it in one channel only also gave 22.8 dB, but put 6.2 fF from
+cmc2 to inn and none to inp.
+
+**ota_zero_placement missed at ss_cold (z/p2 2.02, limit 2)** after the change: the NMOS
+loads now run at cmc2's vbn level, 5-35 mV under the old replica's, so the output branch
+carries less current and its pole fell. Fix: C1 4.2 -> 4.35 pF (1.96). 4.5 pF gave 1.89 but
+30.4 ns of settling at ss_hot, past the 30 ns stretch row.
+
+**Held-amplify conditioning check failed on 7 of 30 psrr mismatch samples (ss_hot).** A
+balanced drive's output CM came to -33 dB of the DM near 1 GHz: real mismatch
+conversion above the CM loop's crossing, not an ill-conditioned solve (smooth in
+frequency, -70 dB below 1 MHz). Fix: on mismatch samples the 40 dB check covers 1 kHz to
+10 MHz, where the CM loop has gain; nominal runs keep the whole band to 10 GHz.
+
+**Plain ngspice decks settled 10 ns slower than signoff's (38.3 against 28.6 ns at
+ss_hot, same netlist).** signoff's start-up file sets ngbehavior=hsa, which the kit's
+models need; hand-run decks must use the same start-up file.
+
+**The noise bench lost its spectrum after the conditioning run.** An extra AC analysis
+renumbered the noise plots (noise2/noise3, not noise1/noise2). Fix: the deck takes the
+plot names from $curplot and `setplot previous`.
+
+## Model
+
+Figures from `signoff sim signoff/gainstage.toml model --corner C` (extracted core).
+
+**The held loop's return ratio at the OTA inputs is negative at DC on the extracted core,
+with a right-half-plane pole at 55-81 kHz** (on the schematic OTA it is normal: +3 to +15
+kHz, A0 89-101 dB). At ss_hot gfp - gfn follows +1.6e-3 of the output difference at low
+frequency: the feedforward gates, floating in the held bench below the refresh, see the
+outputs through unequal capacitance, a local positive loop through the level-shift
+capacitors below p1 (a reading, not checked further). The clocked stage refreshes those
+gates every 100 ns, so it never sees this band. Fix: none in the circuit; the fit takes
+either sign of p1 and the bench prints a note.
+
+**Beta read at 1 kHz is 0.31-0.37, not 0.45.** The held network's beta falls at low
+frequency (the DC fixtures); the bench reads it at 1 MHz (0.445-0.454). A = T/beta, so the
+model's closed loop does not depend on that choice.
+
+**Slew rates from the +-1 V steps made the model overshoot 17-37 % and settle 20-46 %
+slow.** Those steps never reach the output's slew limit (about 0.25 V/ns read from them is
+the linear rise). Fix: the rates come from steps of twice full scale, which do slew.
+
+**The model is 14 % fast at tt (limit 15 %) after the output CM repair (6.5 % before).**
+Its overshoot is about 9 % against the transistors' 2-3 %: the real first stage slews
+(about 19 mV/ns) where the model clamps only the output, and the charge step when S4
+closes is not modelled; its undershoot peaks at -0.965 mV, just inside the 1 mV band. Left
+as it is: the row is met at all five corners; open in doc/design_review.rst (XR-3).
+
+**Tool: signoff reads any NAME=value line of a command bench's output as a figure, with or
+without spaces.** The bench prints `=` only in its figure lines.
+
+**Tool: Icarus 13 rejects associative arrays, unpacked array parameters and the string
+method getc.** The model and its bench use bit flags and substr.
+
 ## OTA and bias
 
 **Output common mode 130 mV above vcm at ff_cold and ff_hot; held-amplify benches refused
