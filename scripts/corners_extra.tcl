@@ -219,7 +219,7 @@ proc extra::main {argv} {
     foreach r $runs {
         lassign $r base corner command status text
         foreach bench [dict get $bases $base] {
-            if {![llength [lsearch -all -glob $text "$bench $corner: *="]]} { incr failed }
+            if {![llength [lsearch -all -glob $text "$bench $corner: *=*"]]} { incr failed }
         }
     }
     if {[llength $moved]} { puts stderr "corners-extra: these files changed during the runs: [join $moved {, }]" }
