@@ -201,6 +201,18 @@ proc measure::Settle {path opts} {
     return $out
 }
 
+# measure::Ends t clk name level opts -- the falling edges of clk through level at or
+# after --from; exactly --count of them, or an error.
+proc measure::Ends {t clk name level opts} {
+    set from [dict get $opts --from]
+    set count [dict get $opts --count]
+    set ends [wave::cross $t $clk $level fall $from]
+    if {[llength $ends] != $count} {
+        error "[llength $ends] falling edges of $name after $from s, expected exactly $count"
+    }
+    return $ends
+}
+
 # measure::Pairs path opts -- the N (vin, vout) pairs of err and gain.
 proc measure::Pairs {path opts} {
     lassign [Transient $path] plot t
@@ -211,13 +223,7 @@ proc measure::Pairs {path opts} {
     set p1 [raw::vec $plot [dict get $opts --p1]]
     set p2 [raw::vec $plot [dict get $opts --p2]]
     set level [expr {[dict get $opts --vdd] / 2.0}]
-    set from [dict get $opts --from]
-    set count [dict get $opts --count]
-    set ends [wave::cross $t $p2 $level fall $from]
-    if {[llength $ends] != $count} {
-        error "[llength $ends] falling edges of [dict get $opts --p2] after $from s,\
-            expected exactly $count"
-    }
+    set ends [Ends $t $p2 [dict get $opts --p2] $level $opts]
     set p1falls [clock::edges $t $p1 $level fall]
     set before [dict get $opts --before]
     set xs {}
@@ -252,13 +258,7 @@ proc measure::Cm {path opts} {
     set ref [raw::vec $plot [dict get $opts --ref]]
     set clk [raw::vec $plot [dict get $opts --clock]]
     set level [expr {[dict get $opts --vdd] / 2.0}]
-    set from [dict get $opts --from]
-    set count [dict get $opts --count]
-    set ends [wave::cross $t $clk $level fall $from]
-    if {[llength $ends] != $count} {
-        error "[llength $ends] falling edges of [dict get $opts --clock] after $from s,\
-            expected exactly $count"
-    }
+    set ends [Ends $t $clk [dict get $opts --clock] $level $opts]
     set before [dict get $opts --before]
     set devs {}
     foreach te $ends {
@@ -266,7 +266,7 @@ proc measure::Cm {path opts} {
         lappend devs [expr {([wave::at $t $op $tr] + [wave::at $t $on $tr]) / 2.0
                             - [wave::at $t $ref $tr]}]
     }
-    return [list [dict get $opts --name] [cm::worst_mv $devs $count]]
+    return [list [dict get $opts --name] [cm::worst_mv $devs [dict get $opts --count]]]
 }
 
 proc measure::Doublet {path opts} {

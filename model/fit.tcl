@@ -18,6 +18,18 @@ namespace eval ncff {
     variable pi 3.14159265358979
 }
 
+# ncff::Basis f p1 p2 -- the form's two terms at f: a = b/(1 + j f/p1), b = 1/(1 + j f/p2),
+# as {ar ai br bi}.
+proc ncff::Basis {f p1 p2} {
+    set x2 [expr {$f / $p2}]
+    set d2 [expr {1.0 + $x2 * $x2}]
+    set br [expr {1.0 / $d2}]
+    set bi [expr {-$x2 / $d2}]
+    set x1 [expr {$f / $p1}]
+    set d1 [expr {1.0 + $x1 * $x1}]
+    return [list [expr {($br + $bi * $x1) / $d1}] [expr {($bi - $br * $x1) / $d1}] $br $bi]
+}
+
 # ncff::Solve fs hs p1 p2 -- G, Af and the weighted squared residual for poles p1, p2 (Hz).
 # fs: frequencies; hs: {re im} pairs.
 proc ncff::Solve {fs hs p1 p2} {
@@ -25,15 +37,7 @@ proc ncff::Solve {fs hs p1 p2} {
     foreach f $fs h $hs {
         lassign $h hr hi
         set w2 [expr {1.0 / ($hr * $hr + $hi * $hi)}]
-        # b = 1/(1 + j f/p2); a = b/(1 + j f/p1)
-        set x2 [expr {$f / $p2}]
-        set d2 [expr {1.0 + $x2 * $x2}]
-        set br [expr {1.0 / $d2}]
-        set bi [expr {-$x2 / $d2}]
-        set x1 [expr {$f / $p1}]
-        set d1 [expr {1.0 + $x1 * $x1}]
-        set ar [expr {($br + $bi * $x1) / $d1}]
-        set ai [expr {($bi - $br * $x1) / $d1}]
+        lassign [Basis $f $p1 $p2] ar ai br bi
         set saa [expr {$saa + $w2 * ($ar * $ar + $ai * $ai)}]
         set sbb [expr {$sbb + $w2 * ($br * $br + $bi * $bi)}]
         set sab [expr {$sab + $w2 * ($ar * $br + $ai * $bi)}]
@@ -55,14 +59,7 @@ proc ncff::Solve {fs hs p1 p2} {
 
 # ncff::Model f g af p1 p2 -- the form at f, as {re im}.
 proc ncff::Model {f g af p1 p2} {
-    set x2 [expr {$f / $p2}]
-    set d2 [expr {1.0 + $x2 * $x2}]
-    set br [expr {1.0 / $d2}]
-    set bi [expr {-$x2 / $d2}]
-    set x1 [expr {$f / $p1}]
-    set d1 [expr {1.0 + $x1 * $x1}]
-    set ar [expr {($br + $bi * $x1) / $d1}]
-    set ai [expr {($bi - $br * $x1) / $d1}]
+    lassign [Basis $f $p1 $p2] ar ai br bi
     return [list [expr {$g * $ar + $af * $br}] [expr {$g * $ai + $af * $bi}]]
 }
 
