@@ -23,6 +23,7 @@ import argparse
 import csv
 import datetime
 import hashlib
+import io
 import json
 import re
 import subprocess
@@ -35,6 +36,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gainstage.toml"
@@ -283,7 +285,10 @@ def figure(width=6.4, height=3.4):
 
 def save(fig, path):
     fig.tight_layout()
-    fig.savefig(path, metadata={"Software": None})
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png")
+    # a 256-colour palette keeps each plot to a few tens of kB
+    Image.open(buffer).convert("RGB").quantize(256).save(path, optimize=True)
     plt.close(fig)
     return path
 

@@ -10,15 +10,24 @@ status). Needs matplotlib.
 """
 
 import csv
+import io
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 LIMIT_NS = 40.0
 COLOURS = {"tt": "#2e7d32", "ss_hot": "#c62828", "ss_cold": "#1565c0", "ff_cold": "#6a1b9a", "ff_hot": "#ef6c00"}
+
+
+def save(fig, out):
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png")
+    # a 256-colour palette keeps the plot to a few tens of kB
+    Image.open(buffer).convert("RGB").quantize(256).save(out, optimize=True)
 
 
 def main():
@@ -65,7 +74,7 @@ def main():
     ax.grid(True, linewidth=0.3)
     ax.legend(fontsize=6, ncol=2, loc="lower right")
     fig.tight_layout()
-    fig.savefig(out, metadata={"Software": None})
+    save(fig, out)
     print(f"sweep_load_plot.py: {out} written")
 
 
