@@ -250,7 +250,7 @@ def electrical(rows, values, table, pending, config_name, source_words):
         figure = row.get("figure", "")
         bench = figure.rpartition(".")[0]
         found = values.get(name, [])
-        about = (row.get("about") or name).replace("|", "/")
+        about = (row.get("about") or name).replace("|", r"\|")
         words = f"**{name}**" + " (stretch)" * bool(row.get("stretch")) + f": {about}"
         if row.get("samples"):
             words += f" ({row['samples']} mismatch samples, {row.get('statistic', 'worst')})"
@@ -379,6 +379,8 @@ def plot_loop(run, doc):
     mag.axhline(0, color="black", linestyle=":", linewidth=1)
     mag.set_ylabel("differential loop gain (dB)")
     ph.set_ylabel("phase (deg)")
+    mag.set_title("return ratio T, switches held in p2 (Tian)", fontsize=8)
+    ph.set_title("phase margin = 180 + phase where |T| = 0 dB", fontsize=8)
     for a in (mag, ph):
         a.set_xlabel("frequency (Hz)")
         a.grid(True, linewidth=0.3)
