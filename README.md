@@ -17,26 +17,25 @@ left-half-plane zero sits near the output pole; there is no Miller capacitor any
                           Cf (1.25 pF)       +--> inn          outp  +--+-- voutp -- next stage
    vcm --S2(p2)-- bsp                        |    ncff_ota           |  |    (1 pF sampler)
  voutp --S4(p2)-- bfp      (xn side mirrors) +--> inp          outn  +--+-- voutn -- next stage
- S5 (until p2): voutp-voutn                       o1p o1n  cmc1 cmc2 |
-                                                  |   |     |    |   |
- sc_cmfb #1: o1p, o1n -> cmc1 (vref vcm1) --------+---+-----+    |   |
- sc_cmfb #2: voutp, voutn -> cmc2 (vref vcm) --------------------+   |
- bias: iref (20 uA) -> vbn vbc vbp vcmi vcm1 vbref1 vbref2 vff ------+
+ S5 (until p2): voutp-voutn                                   cmc2   |
+                                                               |     |
+ sc_cmfb: voutp, voutn -> cmc2 (law: cmc2 = vbn + cm(out) - vcm) +   |
+ bias: iref (20 uA) -> vbn vbc vbp vcmi vff -------------------------+
  clkdrv: phi1, phi2 (bench) -> p1e p1d p2 and complements; p2 falls late, after a
          next stage's p1e made from the same edge
 
- ncff_ota: telescopic NMOS pair (cascoded) -> o1 (C1 = 4.2 pF to vdd, S6 reset in p1)
+ ncff_ota: telescopic NMOS pair (cascoded) -> o1 (C1 = 4.35 pF to vdd, S6 reset in p1)
            -> PMOS common source -> outputs, NMOS loads on cmc2
            feedforward NMOS pair on the outputs, gates level-shifted from the inputs
            (0.5 pF, refreshed to vff in p1); off dummies neutralise its Cgd
- bias:     vbref2 from a 2/5-scale replica of a whole output branch, so the output
-           load's gate balances the branch at every corner
+           output CM loop: cmc2 -> sense device (a bias unit) -> diode -> first-stage
+           loads, so the common source holds the output CM in the amplify phase
 ```
 
 Cells, one SPICE subcircuit a file in `spice/` (hand-written, the source of the design,
-each size with its reason): `ncff_ota`, `sc_cmfb` (used twice), `bias`, `tgate` (sized per
-position), `clkdrv`, `caparray` (12 cap_mim_m3_1 units, common centroid);
-`spice/gainstage.spice` wires them.
+each size with its reason): `ncff_ota`, `sc_cmfb`, `bias`, `tgate` (sized per position),
+`clkdrv`, `caparray` (12 cap_mim_m3_1 units, common centroid); `spice/gainstage.spice`
+wires them.
 
 ## Layout
 
