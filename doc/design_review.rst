@@ -78,7 +78,8 @@ A fix or covering run still to come reads **open**, with what the finding needs.
      - high
      - S6 in ``spice/ncff_ota.spice`` shorts o1p-o1n in p1; S5 holds the outputs until p2.
      - Stage and settle benches (rows function, settle); signoff run, every lock corner.
-       The model's zero state comes with the model (not built: ``signoff/pending``).
+       The model starts each amplify phase from the same zero state (``model/gainstage.sv``;
+       tcltest case of the zero start in ``tests/model.test``).
    * - DR-6
      - Settle at ss_hot: 40-47 ns; the budget treated (p2, z) as a doublet far below the
        main pole.
@@ -89,7 +90,8 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        own.
      - Rows ota_zero_placement (1.1-2), ota_fp2 (>= 30 MHz), ota_fu (>= 150 MHz); signoff
        run of ``signoff/ota_schematic.toml``, every lock corner. f_p2 misses at ss and tt
-       (``signoff/pending``). The 1-2 pF load range is XR-2's (open).
+       (``signoff/pending``). At the stage's own load the model bench's rows model_zero_above_p2
+       and model_zero_near_p2 judge it (XR-3); 0.5-5 pF is XR-2's load sweep.
    * - DR-7
      - Noise at 110 C: about 420 uV; the budget left out the output-node devices, the
        switches and the top-plate parasitic.
@@ -141,7 +143,7 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        2.6 pF while z stays.
      - medium
      - None in the circuit: a stretch row, printed, gating nothing; where the load breaks
-       40 ns is XR-2's load sweep (open).
+       40 ns is XR-2's load sweep: 1.5 pF at ss_hot (``doc/sweep-load.md``).
      - Row settle_2x_load; signoff run, every lock corner.
    * - Case 1 (second review)
      - The binding rows were judged on the schematic stage: wiring capacitance of the drawn
@@ -247,43 +249,59 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        corner, so pm_cm never judges it; a Tian probe at cmc2 gives -7.6 to -10.3 dB, flat
        to 10 MHz. PSRR at ss_hot, sample 22: the supply moves the output CM by 0.66 V/V.
      - high
-     - **open**. Needs: loop gain in the output CM loop in p2 (the output CM sensed and
-       acting through the first stage's loads, or a small CMFB amplifier ahead of cmc2);
-       rows on the CM at the end of every amplify phase (within 20 mV of vcm, every corner)
-       and on the output CM loop (>= 20 dB at 1 MHz, with a 0 dB crossing that pm_cm
-       judges). Planned: the output CM loop with rows cm_handoff and cm_loop_gain.
-     - **open**. Planned: rows cm_handoff, cm_loop_gain and pm_cm; signoff run, every lock
-       corner.
+     - The sensed output CM (cmc2, one ``sc_cmfb``) also drives the first-stage loads, through
+       a sense device (a bias unit, so vbn is its replica and the CM law's reference) into
+       their mirror diode (``xmg``, ``xmd`` in ``spice/ncff_ota.spice``): the common source
+       acts on the output CM in p2; the first stage's own SC CMFB and its bias replicas go.
+       The NMOS loads stay on cmc2, which keeps the loop stable in p1. Transfer on p1e;
+       dummies resized for the vbn level; Cc 150 fF, Cr 300 fF; vcmi leg doubled for the
+       start-up; cmc2 drawn up the OTA's axis. A split of the loads on a passive sense
+       would close positive feedback (``doc/failures.md``).
+     - Rows cm_handoff (``meas/measure.tcl cm``, tcltest cases in ``tests/cm.test``):
+       1.5-5.2 mV (ff_hot); cm_loop_gain 23.6-25.6 dB (ff_hot lowest), pm_cm 87.5-90.4
+       deg; startup_cm_out -2.5 to +7.9 mV and cm_mismatch 13.4 mV worst of 60 samples,
+       both met now; psrr 49.7 dB worst (ss_hot sample 20). Signoff run on the extracted
+       core at the five lock corners (clean-clone ``.ci/run``); ``make corners-extra``:
+       cm_handoff at most 6.6 mV at the 22 crossings (schematic).
    * - XR-2
      - ``signoff sim signoff/gainstage.toml settle --corner ss_hot --at cload=2.5e-12``
        (a same-size next stage): 46.2 / 47.9 ns; 1 pF 28.6 ns, 2 pF 44.5 ns, 2.5 pF
        47.9 ns, the overshoot growing from 5.3 to 10.2 %.
      - medium
-     - **open**. Needs: a load sweep that records where 40 ns breaks, with the real
-       next-stage network as the load; the datasheet states the largest load that keeps
-       40 ns at every corner (about 1 pF with its switch); the 2x stretch row stays
-       printed. Planned: ``make sweep-load`` and ``doc/sweep-load.md``.
-     - **open**. Planned: ``make sweep-load``, record ``doc/sweep-load.md``.
+     - ``make sweep-load`` (``scripts/sweep_load.tcl``): the model bench (transistors and
+       model) on the extracted core at 0.5-5 pF and the five lock corners; the datasheet
+       states the largest load that keeps 40 ns at every corner. The 2x stretch row stays
+       printed (46.2 ns at ss_hot, missed).
+     - ``doc/sweep-load.md`` (run at 7a40e7d, extracted core): 40 ns holds at every corner
+       up to 1 pF and breaks at 1.5 pF at ss_hot (41.6 ns); no run refused.
    * - XR-3
      - The loop crosses at 64.9 MHz at ss_hot while the OTA block bench predicts 97 MHz
        (schematic) and 82.6 MHz (extracted); a linear model from the block figures settles
        in 23.7 ns against the transistors' 28.6 ns, 17 % fast before any slew.
      - high
-     - **open**. Needs: the model's A0, f_p1, f_p2 and f_z from the stage's own
-       held-amplify loop on the extracted core, beta from an AC run of the real network,
-       the slew rates from a transient, all at the corner being judged. Planned: the model
-       bench with row model_settle.
-     - **open**. Planned: row model_settle; signoff run, every lock corner.
+     - The model bench (``model/bench.tcl``, command bench ``model``) fits A0, f_p1, f_p2
+       and f_z to the stage's own held-amplify loop on the extracted core (Tian, 1 kHz-300
+       MHz), beta from an AC run of the real network, the slew rates and edge delay from a
+       transient of the settle circuit, then runs ``model/gainstage.sv`` in Icarus and
+       measures both with ``meas/measure.tcl settle``. Its zero placement is a row of its
+       own (DR-6). The model's form clamps only the output: it overshoots more than the
+       transistors at tt, and its two steps settle alike (``doc/failures.md``).
+     - Row model_settle: 3.3-14.0 % (tt the worst), signoff run, every lock corner; tcltest
+       cases of the model with known answers (``tests/model.test``); the planted fault
+       c1_doubled (C1 at twice its area) fails model_zero_above_p2. model_zero_near_p2
+       misses (2.38-2.60 at tt and ss) and stands on ``signoff/pending``.
    * - XR-4
      - OTA bench, tt, 110 C, 1.62 V: 41 dB near 1 GHz and no f_u; the balanced drive's
        common mode reads +20 to +60 dB, jumping from point to point (an ill-conditioned AC
        matrix from the 1e12 H fixtures and 1 F couplers, not a resonance).
      - high
-     - **open**. Needs: a pivoting option in the held-amplify fixtures (not KLU where
-       .noise runs); each AC bench fails when its common-mode response comes within 40 dB
-       of the differential one; f_p2 24.4 MHz at that crossing onto the pending list.
-       Planned: a pivoting option in ``benches/held_p2.inc`` and ``benches/ota_held.inc``
-       and a common-mode check in each AC bench.
-     - **open**. Planned: the AC benches at every lock corner (signoff run) and the OTA
-       bench at tt, 110 C, 1.62 V (make sim). Still failing there on the schematic: "the
-       measure fu, phu found nothing" (``make corners-extra``, two crossings).
+     - ``.option pivrel=0.1`` in ``benches/held_p2.inc`` and ``benches/ota_held.inc`` (the
+       default sparse solver, which .noise needs). Every held-amplify deck (loop, noise,
+       psrr) and both OTA benches drive the OTA inputs balanced and fail when the output CM
+       comes within 40 dB of the DM; on a mismatch sample the held decks check 1 kHz-10 MHz
+       only, since mismatch itself brings the CM to 33 dB under the DM near 1 GHz
+       (``doc/failures.md``).
+     - ``make sim BENCH=ota CORNER=tt TEMP=110 VDD=1.62`` (schematic): CM at most -110.8 dB
+       from the DM, A0 79.6 dB, f_u 210 MHz, f_p2 23.7 MHz (misses its 30 MHz:
+       ``signoff/pending``, ota_fp2); nominal held decks -55 to -62 dB at the lock corners;
+       psrr's 150 mismatch samples all pass the check (signoff run).

@@ -44,77 +44,84 @@ The core is drawn by one Magic Tcl script a cell, from the kit's device generato
 
 | cell | script | size | picture |
 |---|---|---|---|
-| ncff_ota (with its S6 and refresh switches, C1 and the level-shift capacitors) | `layout/ncff_ota.tcl` | 19,149 um^2 | `doc/ncff_ota_layout.png` |
-| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,193 um^2 | `doc/sc_cmfb_layout.png` |
+| ncff_ota (with its S6 and refresh switches, C1, the level-shift capacitors and the output CM loop's sense device and diode) | `layout/ncff_ota.tcl` | 19,608 um^2 | `doc/ncff_ota_layout.png` |
+| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,804 um^2 | `doc/sc_cmfb_layout.png` |
 
 Each has a configuration of kind analog (`signoff/ncff_ota.toml`, `signoff/sc_cmfb.toml`:
 KLayout and Magic DRC, LVS with netgen, one row on the block alone, on its extracted
 netlist). `signoff/gainstage.toml` simulates the stage with both cells extracted; the
 other cells (bias, clkdrv, caparray, the stage's switches) are simulated from their
 schematics with estimated wire loads. `make pex SIM=settle` runs one bench on the
-extracted core at any condition, through `signoff sim`. The areas are those signoff printed in the run named
-under Results.
+extracted core at any condition, through `signoff sim`. The areas are those signoff
+printed in the run named under Results.
 
 ## Results
 
-Figures from `.ci/run` (`make test`) on a clean clone at commit 52d8eb7 (the same figures
-as its runs at 76a9fb7 and 2b569a5), run `signoff run signoff/gainstage.toml` at the five corners of the
-specification's lock (tt; ss 1.62 V at 0 and 110 C; ff 1.98 V at 0 and 110 C). Netlists:
-**extracted** ncff_ota and sc_cmfb (drawn by `make layout`, capacitance extracted by
-Magic), with bias, clkdrv, caparray and the stage's switches from their schematics
-(signoff's table words this "on the schematic", since some cells have no layout). The
-worst corner is named.
+Figures from `.ci/run` (`make test`) on a clean clone at commit c5eddf7, run `signoff run
+signoff/gainstage.toml` at the five corners of the specification's lock (tt; ss 1.62 V at 0
+and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted** ncff_ota and sc_cmfb (drawn
+by `make layout`, capacitance extracted by Magic), with bias, clkdrv, caparray and the
+stage's switches from their schematics (signoff's table words this "on the schematic",
+since some cells have no layout); the model row compares the **model** with those
+transistors. The worst corner is named. `doc/datasheet.md` (made by `make datasheet` from
+the same run) has every row with its range and plots.
 
 | row | limit | worst figure (extracted core) | corner |
 |---|---|---|---|
-| function at typical: worst held output error of 12 samples | <= 5 mV | 1.66 mV | tt |
-| function at every corner | <= 5 mV | 2.68 mV | ff_hot |
-| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 29.0 ns | ss_cold |
-| gain error | <= 0.4 % | 0.158 % | ff_hot |
-| phase margin, differential | >= 55 deg | 74.9 deg | tt |
-| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 87.3 deg | ff_cold |
-| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 323 uV | ff_hot |
-| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 44.4 dB | ss_hot |
-| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.38 mV | ff_hot |
-| supply current | <= 3 mA | 1.51 mA | tt |
-| model against transistors, settling | <= 15 % | not built | |
-| stretch: settling in 30 ns | <= 30 ns | 29.0 ns | ss_cold |
-| stretch: settling with 2 pF loads | <= 40 ns | 44.5 ns (missed) | ss_hot |
+| function at typical: worst held output error of 12 samples | <= 5 mV | 1.90 mV | tt |
+| function at every corner | <= 5 mV | 2.93 mV | ff_hot |
+| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 29.7 ns | ss_hot |
+| gain error | <= 0.4 % | 0.181 % | ff_hot |
+| phase margin, differential | >= 55 deg | 75.1 deg | tt |
+| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 87.5 deg | ff_cold |
+| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 317 uV | ff_hot |
+| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 49.7 dB | ss_hot |
+| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.54 mV | ff_hot |
+| supply current | <= 3 mA | 1.17 mA | tt |
+| model against transistors, settling (model) | <= 15 % | 14.0 % (3.3-14.0) | tt |
+| stretch: settling in 30 ns | <= 30 ns | 29.7 ns | ss_hot |
+| stretch: settling with 2 pF loads | <= 40 ns | 46.2 ns (missed) | ss_hot |
 
-Project rows in the same run (extracted core): top-plate residue 0.052 mV (limit 0.25,
-ss_cold); hand-off margin to a next stage 0.46 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.2 ns
-(<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead band 1.96 kOhm (ss_cold); clock margins
-0.79 and 0.93 ns. Missed and on `signoff/pending`: the common modes at period 8 after the
-supply ramp (output -35.6 mV at ff_cold, o1 +12.2 mV, limit +-10 mV) and the output
-common mode on 30 mismatch samples (-41.1 mV on one sample at ss_cold, limit +-30 mV).
+Project rows in the same run (extracted core): output common mode where the next stage
+samples it (0.5 ns before phi2 falls, periods 6-17) 5.2 mV (limit +-20, ff_hot); the output
+CM loop's gain at 1 MHz 23.6 dB (>= 20, ff_hot); output CM at period 8 after the ramp 7.9 mV
+(+-10, ss_cold) and on 60 mismatch samples 13.4 mV (+-30, ss_cold); top-plate residue
+0.044 mV (0.25, ss_cold); hand-off margin 0.38 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.7 ns
+(<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead band 1.96 kOhm (ss_cold); clock margins 0.68
+and 1.01 ns; the NCFF zero over the output pole, fitted to the stage's own loop, 1.62-2.60:
+at least 1.1 is met, at most 2 misses at tt and ss (2.60 at ss_hot, pending). Three planted
+faults are caught: p2_delay_minimum (handoff_margin), inn_over_outn (layout, gain_error)
+and c1_doubled (model_zero_above_p2).
 
 The drawn cells alone (their own configurations, same run): ncff_ota passes DRC, LVS and
-its row (f_u 180-290 MHz extracted, limit 150 MHz; 19,149 um^2); sc_cmfb passes DRC and
-LVS, and its law row misses at ff_hot (9.0 mV, limit 5 mV; 1,193 um^2). The OTA's design
-rows on its schematic (`signoff/ota_schematic.toml`): zero placement z/p2 1.24-1.93
-(1.1-2), f_u 212-327 MHz, saturation margins at ss_cold 80-600 mV (each device of the
-signal path, outputs at 0.3 and 1.3 V for the output devices); f_p2 18.8 MHz at ss_hot
-misses its 30 MHz (pending).
+its row (f_u 175-285 MHz extracted, limit 150 MHz); sc_cmfb passes DRC and LVS, and its law
+row misses (20.0 mV at ff_hot, limit 5 mV: its dummies null the charge in the stage, where
+the loop holds ctl; pending). The OTA's design rows on its schematic
+(`signoff/ota_schematic.toml`): zero placement z/p2 1.21-1.96 (1.1-2), f_u 206-319 MHz,
+saturation margins at ss_cold 81-596 mV; f_p2 17.8 MHz at ss_hot misses its 30 MHz
+(pending).
+
+The load (`make sweep-load`, `doc/sweep-load.md`, extracted core, transistors and model at
+0.5-5 pF): 40 ns holds at every corner up to 1 pF of next-stage sampling capacitance per
+side and breaks at 1.5 pF at ss_hot (41.6 ns).
 
 Crossings of the ranges that the lock does not hold (sf, fs, ss and ff at both supplies
-and passive corners, tt at 1.62 V) are in `doc/corners-extra.md`, from the schematic:
-`make sim CORNER=sf TEMP=0 VDD=1.62` reads err_mv 2.1 mV; the noise is at most 341 uV
-at every crossing. Everything not met or not built is listed with its figure and reason
-in `signoff/pending`.
-
+and passive corners, tt at 1.62 V) are in `doc/corners-extra.md`, from the schematic
+(`make corners-extra` at d41d1ca): function at most 1.57 mV, settling at most 34.6 ns,
+noise at most 333 uV and the hand-off common mode at most 6.6 mV at every crossing.
+Everything not met or not built is listed with its figure and reason in `signoff/pending`.
 
 ## Set-up
 
-Needs ngspice 45, tclsh with tcltest, GNU make, Magic, netgen and KLayout, the SKY130 kit
-(sky130A) under `$PDK_ROOT`, and `signoff`, the project's sign-off tool; `make
-corners-extra` also needs tcllib (its sha256 package), `make sweep-load` tcllib (csv) and
-matplotlib, `make datasheet` Python 3.11 with numpy and matplotlib. The commands:
+Needs ngspice 45, Icarus Verilog 13 (iverilog, vvp), tclsh with tcltest and tcllib, GNU
+make, Magic, netgen and KLayout, the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`,
+the project's sign-off tool (its last line is the verdict: only `SIGNOFF PASS` is signed
+off); `make sweep-load` and `make datasheet` also need Python 3.11 with numpy and
+matplotlib for their plots. Two commands:
 
 ```
-sudo apt-get install -y make tcl
+sudo apt-get install -y make tcl tcllib && python3 -m pip install matplotlib numpy
 export PDK_ROOT=/path/to/the/folder/holding/sky130A
-sudo apt-get install -y tcllib                 # make corners-extra and make sweep-load
-python3 -m pip install matplotlib numpy         # make sweep-load and make datasheet (plots)
 ```
 
 ## Use
@@ -166,8 +173,9 @@ only `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending
 verdict is `SIGNOFF OPEN`. The configurations: `signoff/gainstage.toml` (the locked
 limits, every binding row, the stage with the extracted core, the planted faults),
 `signoff/ota_schematic.toml` (the OTA's design rows that read devices by name, on its
-schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells). A single bench can be run while designing with
-`signoff sim signoff/gainstage.toml BENCH --corner CORNER`.
+schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells). A
+single bench can be run while designing with `signoff sim signoff/gainstage.toml BENCH
+--corner CORNER`.
 
 ## Layout of the repository
 
@@ -178,14 +186,17 @@ schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells)
 - `layout/` the Magic Tcl scripts of the drawn cells; `scripts/layout.sh` runs them,
   `scripts/layout_png.py` makes the pictures in `doc/`
 - `tests/faults/` the planted faults (patches applied by signoff to a copy)
-- `meas/` Tcl measurements (raw-file reader, settling, gain, doublet) used by the
-  benches' post scripts; `tests/` their tcltest suite, inputs in `tests/cases/`
+- `meas/` Tcl measurements (raw-file reader, settling, gain, output common mode at the
+  hand-off, doublet) used by the benches' post scripts; `tests/` their tcltest suite,
+  inputs in `tests/cases/`
 - `model/` the real-number SystemVerilog model (`gainstage.sv`), its Icarus bench
   (`settle_tb.sv`), the NCFF fit (`fit.tcl`) and the model bench (`bench.tcl`, `make model`)
 - `signoff/` the configuration, the copy of the locked limits, the pending list
 - `doc/design_review.rst` the review table (each design-review finding, its severity, the
   fix or the reason for none, and the test or run that covers it);
-  `doc/failures.md` design failures met, with cause and fix
+  `doc/failures.md` design failures met, with cause and fix; `doc/datasheet.md` and its
+  plots (`scripts/datasheet.py`, `make datasheet`); `doc/sweep-load.md` and `.png`
+  (`scripts/sweep_load.tcl`, `make sweep-load`); `doc/corners-extra.md`
 - `scripts/sim.tcl` the one-corner configuration for `make sim` and `make pex`;
   `scripts/corners_extra.tcl` the crossings for `make corners-extra`, recorded in
   `doc/corners-extra.md`

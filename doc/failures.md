@@ -101,6 +101,29 @@ without spaces.** The bench prints `=` only in its figure lines.
 **Tool: Icarus 13 rejects associative arrays, unpacked array parameters and the string
 method getc.** The model and its bench use bit flags and substr.
 
+**The model's two steps settle alike at every load (19.7154 ns both at tt, 1 pF) while the
+transistors differ by up to 13.5 ns (ss_hot, 5 pF: 62.5 against 76.0 ns).** The slew clamp
+(rates from steps of twice full scale) never acts on a 1 V step, so the model has no
+asymmetry to show; it is linear there (make sweep-load, doc/sweep-load.md). Not changed.
+
+**The model is more than 15 % off the transistors at 8 of the 40 load-sweep points, worst
+50.6 % at 0.5 pF, ff_hot** (none at 1 pF): at light loads the transistors settle in 15-17 ns
+and their first-stage slewing and switch steps weigh more. Recorded in doc/sweep-load.md;
+the row model_settle is judged at 1 pF, where it holds.
+
+## Load sweep and datasheet
+
+**The settle measure refused two of three mismatch samples at tt** (a trial run with
+`--samples 3`, before the output CM repair): "final value 0.990972 V is not within 0.5 %".
+The offset (vos down to -4.84 mV, about 10 mV at the output) is more than the 5 mV the
+final-value check allows. The settle row has no mismatch samples, so nothing is gated;
+not changed.
+
+**Tool: signoff's spec/values.csv keeps one line where a run prints the same figure twice
+with equal values,** and its netlist column reads "schematic" for this configuration
+although ncff_ota and sc_cmfb are extracted. The sweep and datasheet scripts take the
+figures from the printed lines and name the netlists from the run's netlists/ folder.
+
 ## OTA and bias
 
 **Output common mode 130 mV above vcm at ff_cold and ff_hot; held-amplify benches refused
