@@ -167,19 +167,23 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        plates' differential residue 0.5 ns before S3 opens.
      - Rows residue (0.25 mV) and function; signoff run, every lock corner (0.05 mV worst
        residue, ss_cold). ``make sim CORNER=sf TEMP=0 VDD=1.62`` (schematic): err_mv
-       2.061 mV (limit 5), residue 0.581 mV there (the residue row is judged at the lock
-       corners); the first cut read 42 mV and 9.6 mV.
+       2.061 mV (limit 5), residue 0.581 mV there before the XR-1 repair, 1.57 mV and
+       0.554 mV in ``doc/corners-extra.md`` after it (the residue row is judged at the lock
+       corners: 0.044 mV worst now, ss_cold); the first cut read 42 mV and 9.6 mV. vcmi
+       now from six units into a 5.2 um diode (start-up, XR-1).
    * - LR-2
      - ss_cold: output common mode 1.2 V at 0.55 us, still 20 mV high after 17 periods;
        at sf and fs cold it collapsed to 0-0.3 V for 200-400 ns after the supply ramp;
        sc_cmfb's minimum tgates sat in the dead band.
      - high
-     - sc_cmfb switches 12/12 um tgates; injection dummies on ctl; the offset bench prints
-       cm_out_mv and cm_o1_mv at period 8; sc_cmfb's own block bench ``benches/cmfb.sp``.
+     - sc_cmfb switches as tgates sized for Ron Cr (now 16/16 um on Cr 300 fF); injection
+       dummies on ctl; the offset bench prints cm_out_mv at period 8; sc_cmfb's own block
+       bench ``benches/cmfb.sp``. Since XR-1 the one sc_cmfb senses the outputs and the
+       first stage has no CMFB of its own (row startup_cm_o1 went with it).
      - Row cmfb_ron_cr (Ron Cr <= 5 ns over 0.4-1.3 V, ``benches/tgate_ron.sp``): met,
-       4.2 ns at ss_cold. Rows startup_cm_out, startup_cm_o1 (+-10 mV, every lock corner)
-       and cmfb_law (``signoff/sc_cmfb.toml``) miss: ``signoff/pending``, with figures and
-       three attempts.
+       4.7 ns at ss_cold. Row startup_cm_out (+-10 mV, every lock corner): met, -2.5 to
+       +7.9 mV (signoff run). The cell's own row cmfb_law (``signoff/sc_cmfb.toml``)
+       misses, 20.0 mV at ff_hot: ``signoff/pending``, with figures and attempts.
    * - LR-3
      - ss_cold settle: the +1 V step ended at 0.979 V (the common source in triode) and
        21.0 ns was printed; fs_cold refused on a -0.1 V kick at the edge.
@@ -208,13 +212,15 @@ A fix or covering run still to come reads **open**, with what the finding needs.
      - Held amplify, linearised mismatch: the NMOS load carried 73.5 uA, not 100, with
        sigma about 24 uA; the output CMFB lost its only actuator at about 3 sigma.
      - medium
-     - vbref2 from a 2/5-scale replica of a whole output branch (common source,
-       feedforward device, load); vff replica at full size (10 fingers); vcm1 replica at
-       five fingers.
+     - First: vbref2 from a 2/5-scale replica of a whole output branch, vff replica at full
+       size (10 fingers), vcm1 replica at five fingers. Now (XR-1): the output CM loop acts
+       through the common source, whose 4.4 mS takes up any branch current error; the vff
+       replica stays.
      - Row cm_mismatch (output CM within 30 mV of vcm at period 8 on each of 30 samples at
-       ss_cold and ss_hot, offset bench): misses (``signoff/pending``). Held-amplify output
-       CM within 3 mV of vcm at the corners and sf/fs 0 C (was -107 to +7 mV); the psrr
-       run's 150 mismatch samples all hold their operating point.
+       ss_cold and ss_hot, offset bench): met since XR-1's fix, 13.4 mV worst of 60 samples
+       (signoff run); there the common source, not the NMOS load, absorbs the replicas'
+       mismatch, and the branch replica (vbref2) and vcm1 are gone. The psrr run's 150
+       mismatch samples all hold their operating point.
    * - LR-6
      - ss_cold: input pair Vds about 0.105 V against Vdsat about 0.13 V; vbc left the pair
        at the edge of triode.
@@ -230,10 +236,11 @@ A fix or covering run still to come reads **open**, with what the finding needs.
      - Noise 394 uV at ff_hot (limit 400); 403-414 uV at sf and fs at 110 C, 1.98 V and at
        ss, 110 C, low MIM.
      - high
-     - C1 4.2 pF (from 2.5) and Cs = Cf = 1.25 pF (from 0.75), with S1 and S3 scaled.
-     - ``doc/corners-extra.md`` (schematic): 341 uV at the worst crossing (ss, 110 C,
-       1.98 V, low MIM), every crossing under 360 uV; row noise on the extracted core,
-       signoff run, every lock corner.
+     - C1 4.2 pF (from 2.5; 4.35 pF since XR-1) and Cs = Cf = 1.25 pF (from 0.75), with
+       S1 and S3 scaled.
+     - ``doc/corners-extra.md`` (schematic, d41d1ca): 333 uV at the worst crossing (ss,
+       110 C, 1.62 V, low MIM), every crossing under 360 uV; row noise on the extracted
+       core, signoff run, every lock corner: 317 uV worst (ff_hot).
    * - LR-8
      - fs, 0 C, 1.62 V: function rows "not measured: err_mv 0.142 seems not to be printed
        in mV" (signoff's unit-prefix guard on a figure far below its limit).
