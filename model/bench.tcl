@@ -77,8 +77,6 @@ proc bench::AcDeck {root header netlist} {
 .include @N@
 .include @R@/spice/gainstage.spice
 .include @R@/benches/held_p2.inc
-* the held-amplify fixtures leave the AC matrix ill-conditioned (design-review XR-4)
-.option pivrel=0.1
 * beta: the outputs driven through 1 F, in the last run only
 vbdp bdp 0 dc 0 ac 0
 cbdp bdp voutp 1e-18
