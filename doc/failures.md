@@ -274,6 +274,19 @@ inverter path. Fix: one long-L inverter (L = 1.3 um), then a normal one.
 would pass a current limit. Fix: idd_ua is printed only when all six outputs made both
 full-swing edges.
 
+**The offset bench was 69 % of the sign-off's CPU, and its output CM reading hung on the
+step (YR-4).** 155 runs (30 samples at five corners, the nominal device at each) of a 12-period
+transient held to 0.1 ns steps: 40 s a run at tt alone, and the clean-clone run took 1954 s.
+At the default reltol (1e-3) cm_out_mv at tt was 3.93, 4.67 and 4.93 mV with steps up to 20,
+1 and 0.1 ns, and 5.90 mV at reltol 1e-5. Cause: reltol 1e-3 lets the truncation error reach
+about 0.8 mV on a 0.8 V node; both outputs err alike, so vos_mv (within 0.004 mV at every
+setting) hides it and the common mode does not. Fix: reltol 1e-4 with the step left to the
+clock edges (up to 20 ns), 9 periods (vos read in periods 6-8, settled to 1 uV from period
+6; the CM still in period 8), only voutp, voutn and vcm saved: 18.8 s a run at tt. vos_mv
+moves by at most 0.004 mV at the five corners and on five samples at tt and ff_hot;
+cm_out_mv lies within 0.23 mV of reltol 1e-5 where the old deck was up to 1.56 mV off (at
+ss_cold and ff_cold reltol 1e-6 moves it 0.025 mV more; 3e-5 would cost 1.7 times the time).
+
 ## Measurements
 
 **The raw reader accepted a file cut inside its last number** (-1.0000000000e-03 cut to
