@@ -17,7 +17,10 @@
 #       'reset' seconds before the edge; one line "settle_ns = X" per phase.
 #       With --inp, --inn and --p1 (all three or none), the final value must
 #       lie within final-tol of gain * (inp - inn) read at the last falling
-#       edge of p1 before the phase's edge (the sampled input, LR-3).
+#       edge of p1 before the phase's edge (the sampled input, LR-3). Then, per
+#       phase in the same order, "overshoot_mv = X" (past the final value in the
+#       step's direction) and "excursion_mv = Y" (largest distance from the final
+#       value after the first entry into the band; settle::excursions).
 #   err RAW --inp V --inn V --outp V --outn V --p1 V --p2 V --vdd X --from T
 #          --count N [--gain 2] [--name err_mv] [--before 0.5e-9]
 #       For each falling edge of p2 (through vdd/2) at or after T: outp - outn
@@ -181,6 +184,7 @@ proc measure::Settle {path opts} {
     set reset [dict get $opts --reset]
     if {$reset < 0} { error "--reset must not be negative, got $reset" }
     set out {}
+    set more {}
     foreach ph [dict get $opts --phase] {
         lassign [Phase $ph] start end sign
         set edge [Edge $t $clk $level $start $end]
@@ -197,7 +201,12 @@ proc measure::Settle {path opts} {
                    [expr {$sign * [dict get $opts --step]}] [dict get $opts --tol] \
                    [expr {$edge - $reset}] $expect [dict get $opts --final-tol]]
         lappend out [dict get $opts --name] $s
+        lassign [settle::excursions $t $v $edge $end \
+                     [expr {$sign * [dict get $opts --step]}] [dict get $opts --tol]] over after
+        lappend more overshoot_mv [expr {$over * 1e3}] excursion_mv [expr {$after * 1e3}]
     }
+    # after every settling time, so that a caller reading the times by place is unmoved
+    foreach {name x} [lsort -stride 2 -index 0 $more] { lappend out $name $x }
     return $out
 }
 

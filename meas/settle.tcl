@@ -2,7 +2,7 @@
 # Requires wave.tcl.
 
 namespace eval settle {
-    namespace export settle_ns worst
+    namespace export settle_ns excursions worst
     variable min_points 20   ;# samples required in [t_edge, t_end]
     variable step_rel 0.05   ;# allowed relative deviation of the step from 'step'
 }
@@ -53,21 +53,7 @@ proc settle::settle_ns {t v t_edge t_end step tol {t_reset ""} {vf_expect ""} {f
                 $vf [expr {100 * $final_rel}] $vf_expect]
         }
     }
-    # samples inside the window, framed by the interpolated end points; the window opens
-    # at the edge (the reset level v0 only sets the step)
-    set tw [list $t_edge]
-    set vw [list [wave::at $t $v $t_edge]]
-    set inside 0
-    foreach x $t y $v {
-        if {$x < $t_edge || $x > $t_end} continue
-        incr inside
-        if {$x > $t_edge && $x < $t_end} {
-            lappend tw $x
-            lappend vw $y
-        }
-    }
-    lappend tw $t_end
-    lappend vw $vf
+    lassign [Window $t $v $t_edge $t_end $vf] tw vw inside
     if {$inside < $min_points} {
         return -code error "settle: only $inside samples in the window\
             \[$t_edge, $t_end\], need $min_points"
@@ -106,6 +92,78 @@ proc settle::settle_ns {t v t_edge t_end step tol {t_reset ""} {vf_expect ""} {f
     # ea is outside the band, eb inside: interpolate the entry into the band
     set ts [expr {$ta + ($tb - $ta) * ($ea - $band) / ($ea - $eb)}]
     return [expr {($ts - $t_edge) * 1e9}]
+}
+
+# settle::Window t v t_edge t_end vf -- {tw vw inside}: the samples strictly inside
+# (t_edge, t_end), framed by the trace at t_edge and vf at t_end; inside counts the
+# samples in [t_edge, t_end]. The window opens at the edge: the reset level only sets the
+# step.
+proc settle::Window {t v t_edge t_end vf} {
+    set tw [list $t_edge]
+    set vw [list [wave::at $t $v $t_edge]]
+    set inside 0
+    foreach x $t y $v {
+        if {$x < $t_edge || $x > $t_end} continue
+        incr inside
+        if {$x > $t_edge && $x < $t_end} {
+            lappend tw $x
+            lappend vw $y
+        }
+    }
+    lappend tw $t_end
+    lappend vw $vf
+    return [list $tw $vw $inside]
+}
+
+# settle::excursions t v t_edge t_end step tol
+#   Of the same window as settle_ns (vf = v(t_end)), in volts:
+#   overshoot: the largest excursion past vf in the step's direction, 0 when none;
+#   after:     the largest |v - vf| at a turning point of v after the first sample inside
+#              the band (the ringing's later peaks), 0 when v approaches vf without
+#              turning; above tol when the trace leaves the band again, so tol - after is
+#              the margin that the first entry keeps.
+# Fails on a non-number, tol <= 0, step = 0, an empty window, fewer than min_points
+# samples, or a trace that never enters the band before t_end.
+proc settle::excursions {t v t_edge t_end step tol} {
+    variable min_points
+    foreach {what x} [list t_edge $t_edge t_end $t_end step $step tol $tol] {
+        if {![string is double -strict $x]} {
+            return -code error "settle: $what is not a number: \"$x\""
+        }
+    }
+    if {$tol <= 0} { return -code error "settle: tol must be positive, got $tol" }
+    if {$step == 0} { return -code error "settle: step must not be zero" }
+    if {$t_end <= $t_edge} {
+        return -code error "settle: window end $t_end is not after the edge $t_edge"
+    }
+    wave::check $t $v
+    set vf [wave::at $t $v $t_end]
+    lassign [Window $t $v $t_edge $t_end $vf] tw vw inside
+    if {$inside < $min_points} {
+        return -code error "settle: only $inside samples in the window\
+            \[$t_edge, $t_end\], need $min_points"
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set over 0.0
+    set entry -1
+    set n [llength $vw]
+    # the end point is vf itself: it neither overshoots nor counts as an entry
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set e [expr {[lindex $vw $k] - $vf}]
+        if {$sign * $e > $over} { set over [expr {$sign * $e}] }
+        if {$entry < 0 && abs($e) <= $tol} { set entry $k }
+    }
+    if {$entry < 0} {
+        return -code error [format "settle: the trace never enters the band (%g V) of its\
+            final value %g V before %g s" $tol $vf $t_end]
+    }
+    set after 0.0
+    for {set k [expr {max($entry, 1)}]} {$k < $n - 1} {incr k} {
+        set y [lindex $vw $k]
+        set turn [expr {($y - [lindex $vw $k-1]) * ([lindex $vw $k+1] - $y)}]
+        if {$turn < 0 && abs($y - $vf) > $after} { set after [expr {abs($y - $vf)}] }
+    }
+    return [list $over $after]
 }
 
 # settle::worst values -- the largest of several settling times. Error on an

@@ -20,11 +20,12 @@ proc figure {r name {line 0}} {
 
 # ---- settle ----
 
-test measure-1.1 {settle, 0 -> +1 V: one line, 27.63 ns} -body {
+test measure-1.1 {settle, 0 -> +1 V: 27.63 ns, then no turn and no overshoot} -body {
     set r [measure settle [case steps.raw] --outp v(posp) --outn v(posn) {*}$clk \
                --phase 5e-9:60e-9:+]
-    list [llength [split [lindex $r 1] \n]] [near [figure $r settle_ns] 27.631 0.2]
-} -result {1 ok}
+    list [llength [split [lindex $r 1] \n]] [near [figure $r settle_ns] 27.631 0.2] \
+        [near [figure $r excursion_mv 1] 0 1e-3] [near [figure $r overshoot_mv 2] 0 1e-3]
+} -result {3 ok ok ok}
 
 test measure-1.2 {settle, 0 -> -1 V with sign -: 27.63 ns} -body {
     near [figure [measure settle [case steps.raw] --outp v(negp) --outn v(negn) {*}$clk \
@@ -47,8 +48,9 @@ test measure-1.6 {settle, two phases (a: 20 ns then 30 ns): one line each, in or
     set r [measure settle [case twophase.raw] --outp v(ap) --outn v(an) {*}$clk \
                --phase 5e-9:75e-9:+ --phase 80e-9:150e-9:-]
     list [near [figure $r settle_ns 0] 20 0.2] [near [figure $r settle_ns 1] 30 0.2] \
-        [llength [split [lindex $r 1] \n]]
-} -result {ok ok 2}
+        [llength [split [lindex $r 1] \n]] \
+        [lmap l [split [lindex $r 1] \n] { lindex $l 0 }]
+} -result {ok ok 6 {settle_ns settle_ns excursion_mv excursion_mv overshoot_mv overshoot_mv}}
 
 test measure-1.7 {settle, the same phases given in the reverse order: 30 ns then 20 ns} -body {
     set r [measure settle [case twophase.raw] --outp v(ap) --outn v(an) {*}$clk \

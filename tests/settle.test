@@ -71,6 +71,77 @@ test settle-2.4 {worst: an empty list or a non-number fails} -body {
     list [catch {settle::worst {}} m1] $m1 [catch {settle::worst {20 x}} m2] $m2
 } -result {1 {settle::worst: no settling times given} 1 {settle::worst: not a number: "x"}}
 
+# ---- overshoot and the excursion after the first entry (YR-1) ----
+
+# ring sign -- 1 ns samples of a step of sign*1 V: 50 mV past the final value at 2 ns,
+# first inside the 1 mV band at 5 ns (0.5 mV short), a 0.8 mV turn at 6 ns, 1 V from 8 ns
+proc ring {sign} {
+    set t {}
+    set v {}
+    set shape {0 0.6 1.05 1.02 1.004 0.9995 0.9992 0.9996}
+    for {set i 0} {$i <= 30} {incr i} {
+        lappend t [expr {$i * 1e-9}]
+        lappend v [expr {$sign * ($i < [llength $shape] ? [lindex $shape $i] : 1.0)}]
+    }
+    return [list $t $v]
+}
+
+test settle-4.1 {+1 V: 50 mV overshoot, 0.8 mV turn after the first entry} -body {
+    lassign [ring 1] t v
+    lassign [settle::excursions $t $v 0 30e-9 1.0 1e-3] over after
+    list [near $over 0.05 1e-6] [near $after 0.8e-3 1e-6]
+} -result {ok ok}
+
+test settle-4.2 {-1 V, the same shape mirrored: the same two figures} -body {
+    lassign [ring -1] t v
+    lassign [settle::excursions $t $v 0 30e-9 -1.0 1e-3] over after
+    list [near $over 0.05 1e-6] [near $after 0.8e-3 1e-6]
+} -result {ok ok}
+
+test settle-4.3 {the +1 V ring read as a -1 V step: the overshoot is the 1 V start, not 50 mV} -body {
+    lassign [ring 1] t v
+    lassign [settle::excursions $t $v 0 30e-9 -1.0 1e-3] over after
+    list [near $over 1.0 1e-6] [near $after 0.8e-3 1e-6]
+} -result {ok ok}
+
+test settle-4.4 {ringing out of the band again (settle-1.5's trace): 2 mV, both} -body {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 30} {incr i} {
+        lappend t [expr {$i * 1e-9}]
+        lappend v [expr {$i == 0 ? 0.0 : $i == 1 ? 0.5 : $i == 10 ? 1.002 : 1.0}]
+    }
+    lassign [settle::excursions $t $v 0 30e-9 1.0 1e-3] over after
+    list [near $over 2e-3 1e-9] [near $after 2e-3 1e-9]
+} -result {ok ok}
+
+test settle-4.5 {tau 4 ns, no ringing: no overshoot, no turn after the entry} -body {
+    set t [vec steps.raw time]
+    lassign [settle::excursions $t [vec steps.raw v(posp)-v(posn)] $::edge 60e-9 1.0 1e-3] \
+        over after
+    list [near $over 0 1e-6] [near $after 0 1e-6]
+} -result {ok ok}
+
+test settle-4.6 {never inside the band before the window end: fails} -body {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 30} {incr i} {
+        lappend t [expr {$i * 1e-9}]
+        lappend v [expr {$i == 0 ? 0.0 : $i == 30 ? 1.0 : 0.99}]
+    }
+    list [catch {settle::excursions $t $v 0 30e-9 1.0 1e-3} msg] \
+        [string match "settle: the trace never enters the band*" $msg]
+} -result {1 1}
+
+test settle-4.7 {bad arguments: tol, step, a non-number, too few samples} -body {
+    lassign [ring 1] t v
+    list [catch {settle::excursions $t $v 0 30e-9 1.0 0}] \
+        [catch {settle::excursions $t $v 0 30e-9 0 1e-3}] \
+        [catch {settle::excursions $t $v 0 30e-9 1.0 x}] \
+        [catch {settle::excursions $t $v 0 10e-9 1.0 1e-3}]
+} -result {1 1 1 1}
+
+
 # ---- traces that must fail (DR-12) ----
 
 test settle-3.1 {DR-12: wrong sign: the -1 V step asked as +1 V} -body {
