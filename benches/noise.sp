@@ -15,6 +15,11 @@ vct ct 0 dc 0 ac 1
 xct1 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xct2 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xct3 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
+* beta: the outputs driven through 1 F after the noise run (1e-18 F until then)
+vbdp bdp 0 dc 0 ac 0
+cbdp bdp voutp 1e-18
+vbdn bdn 0 dc 0 ac 0
+cbdn bdn voutn 1e-18
 
 .control
 let tkel = v(tk) + 273.15
@@ -28,12 +33,25 @@ set pint = $curplot
 setplot previous
 write noise.raw onoise_spectrum
 setplot $pint
-* the plan's bound on the top-plate parasitic plus the OTA input (architecture.md section 1)
-let cp = 0.2e-12
+* top-plate parasitic plus the OTA input, from beta = Cf/(Cs + Cf + Cp) of the stage's own
+* network (extracted where signoff extracts it), Cs = Cf = one array capacitor
+alter cbdp = 1
+alter cbdn = 1
+alter vbdp acmag=0.5
+alter vbdn acmag=0.5
+alter vbdn acphase=180
+ac lin 1 1meg 1meg
+let bet = mag((v(xp) - v(xn))/(v(voutp) - v(voutn)))
 let cval = {$pac}.cval
+let cp = cval*(1/bet - 2)
+let cp_ff = cp*1e15
+if (cp lt 0) or (cp gt cval)
+  echo "noise bench: top-plate parasitic $&cp_ff fF from beta $&bet is outside 0 to one array capacitor; no figure"
+  quit 1
+end
 * kT (2C + Cp) a side, moved onto Cf, differential
 let ktc = sqrt(2*1.380649e-23*{$pop}.tkel*(2*cval + cp)/(cval*cval))
-let vamp = onoise_total
+let vamp = {$pint}.onoise_total
 let vn = sqrt(vamp*vamp + ktc*ktc)
 let vn_uv = vn*1e6
 let vamp_uv = vamp*1e6
@@ -43,6 +61,7 @@ let c_pf = cval*1e12
 echo "vn_amp_uv = $&vamp_uv"
 echo "vn_ktc_uv = $&ktc_uv"
 echo "c_pf = $&c_pf"
+echo "cp_ff = $&cp_ff"
 echo "vn_uv = $&vn_uv"
 .endc
 .end
