@@ -1,7 +1,9 @@
-ota bench: the NCFF OTA alone, amplify phase held, loaded as in the stage
-* benches/ota_held.inc (shared with ota_ext.sp): the OTA with its bias and both sc_cmfb
-* cells held in p2, each output loaded as in the stage, the outputs held at vodt by
-* bench-only DC fixtures through 1e12 H, the AC input on its pins through 1 F.
+ota bench: the NCFF OTA alone, amplify phase held, its devices read by name
+* benches/ota_held.inc: the OTA with its bias and sc_cmfb held in p2, each output on an
+* estimated load, the outputs held at vodt by bench-only DC fixtures through 1e12 H, the AC
+* input on its pins through 1 F. Here: the signs of both paths, f_p1, and each device's
+* saturation margin at the working point and at the swing's ends. The pole and zero that
+* the stage sees come from benches/ota_loaded.sp, on the stage's own load.
 
 .include spice/ncff_ota.spice
 .include spice/bias.spice
@@ -44,27 +46,6 @@ meas ac a0 find adb at=10 > ota_meas.log
 meas ac fu when adb=0 fall=1 > ota_meas.log
 let a3 = a0 - 3.0103
 meas ac fp1 when adb=a3 fall=1 > ota_meas.log
-* ---- p2 and z from the same response: H = A0 (1 + s/z)/((1 + s/p1)(1 + s/p2)) ----
-* (Thandri and Silva-Martinez, section II). Above p1, with g = |H w/(A0 p1)|^2, u = 1/z^2 and
-* v = 1/p2^2: w^2 u - g w^2 v = g - 1, a least-squares line fitted over 20 p1 to f_u/2
-let a0 = {$pa}.a0
-let fp1 = {$pa}.fp1
-let fu = {$pa}.fu
-let a0lin = exp(a0*ln(10)/20)
-let fr = real(frequency)
-let w = 2*pi*fr
-let gbw = a0lin*2*pi*fp1
-let g = (mag(a)*w/gbw)^2
-let m = (fr gt 20*fp1) * (fr lt fu/2)
-let w4 = w*w*w*w
-let s11 = mean(m*w4)
-let s12 = -mean(m*g*w4)
-let s22 = mean(m*g*g*w4)
-let r1 = mean(m*w*w*(g - 1))
-let r2 = -mean(m*g*w*w*(g - 1))
-let det = s11*s22 - s12*s12
-let uu = (r1*s22 - s12*r2)/det
-let vv = (s11*r2 - s12*r1)/det
 * the sign of the feedforward path: with it adding, the zero is in the left half plane
 * and the phase at f_u stays above -180 degrees; with it subtracting, below
 let aph = cph(a)*180/pi
@@ -78,47 +59,8 @@ echo "a0_sign = $&a0sign"
 * +1: the feedforward path adds to the two-stage path
 echo "ff_sign = $&ffsign"
 let fp1k = fp1/1e3
-let fum = fu/1e6
-* -3 dB and unity gain of the whole response
+* -3 dB of the whole response
 echo "fp1_khz = $&fp1k"
-echo "fu_mhz = $&fum"
-if (uu gt 0) and (vv gt 0)
-  let fz = 1/sqrt(uu)/(2*pi)
-  let fp2 = 1/sqrt(vv)/(2*pi)
-  let zp2 = fz/fp2
-  let fp2m = fp2/1e6
-  let fzm = fz/1e6
-  echo "fp2_mhz = $&fp2m"
-  echo "fz_mhz = $&fzm"
-  echo "z_over_p2 = $&zp2"
-else
-  echo "ota bench: the (z, p2) fit gave no positive solution; fz, fp2 and the roots not printed"
-  quit 1
-end
-* closed-loop roots of b s^2 + (a + beta c) s + (1 + beta A0), a = 1/p1 + 1/p2,
-* b = 1/(p1 p2), c = A0/z; wn and zeta where they are complex
-* Cf/(Cs + Cf + Cin) with Cs = Cf = 1.25 pF
-let beta = 0.46
-let w1 = 2*pi*fp1
-let w2 = 2*pi*fp2
-let wz = 2*pi*fz
-let ca = 1/w1 + 1/w2
-let cb = 1/(w1*w2)
-let cc = a0lin/wz
-let q1 = ca + beta*cc
-let q0 = 1 + beta*a0lin
-let disc = q1*q1 - 4*cb*q0
-if disc ge 0
-  let r1 = (q1 - sqrt(disc))/(2*cb)/(2*pi)/1e6
-  let r2 = (q1 + sqrt(disc))/(2*cb)/(2*pi)/1e6
-  echo "cl_root1_mhz = $&r1"
-  echo "cl_root2_mhz = $&r2"
-else
-  let wn = sqrt(q0/cb)/(2*pi)/1e6
-  let zeta = q1/(2*sqrt(q0*cb))
-  echo "cl_wn_mhz = $&wn"
-  echo "cl_zeta = $&zeta"
-end
 * ---- feedforward device at a 0.3 V output (DR-11) ----
 * first at -1 V differential, then with the target moved so that outp sits at 0.3 V
 alterparam vodt=-1

@@ -1,8 +1,9 @@
-* ota_held.inc: the NCFF OTA alone, amplify phase held, loaded as in the stage; included by
-* ota.sp and ota_ext.sp after their cells, which define .param vodt (the differential output
-* the input fixture holds). Each output carries {cload} and the feedback network it sees
-* (Cf in series with Cs + Cin: 0.67 pF). Bench-only DC fixtures through 1e12 H, as in
-* held_p2.inc; the AC input reaches the OTA's pins through 1 F.
+* ota_held.inc: the NCFF OTA alone, amplify phase held, on an estimated load; included by
+* ota.sp after its cells, which define .param vodt (the differential output the input
+* fixture holds). Each output carries {cload} and the feedback network's series estimate
+* (Cf in series with Cs + Cin: 0.67 pF): enough for the signs and the working points read
+* here; the stage's real load is in benches/ota_loaded.inc. Bench-only DC fixtures through
+* 1e12 H, as in held_p2.inc; the AC input reaches the OTA's pins through 1 F.
 
 * 1e12 H and 1 F leave the AC matrix ill-conditioned under the default pivoting (XR-4)
 .option pivrel=0.1

@@ -36,6 +36,16 @@
 #       (outp + outn)/2 - ref read 'before' seconds ahead of it. Exactly N
 #       edges must exist. Prints "cm_mv = D", the deviation of largest
 #       magnitude in mV, its sign kept.
+#   ncff RAW --t V --beta V [--cm V] [--band 1e3:3e8] [--beta-at 1e6] [--max-db 3]
+#          [--max-deg 20]
+#       Reads the last AC plot: T, the loop's return ratio, and beta, the feedback
+#       factor (complex vectors). beta's magnitude at the first point at or above
+#       beta-at must be 0.1-1 within 5 degrees; T/beta over the band is fitted to
+#       the NCFF form (model/fit.tcl, ncff::fit), which must meet the data within
+#       max-db and max-deg, with p2, Af and z positive. With --cm (the output common
+#       mode over the differential), any point of the band within 40 dB fails
+#       (XR-4). Prints a0_db (|A0|), fp1_khz (signed: negative is a right-half-
+#       plane pole), fp2_mhz, fz_mhz, z_over_p2, beta_mid, fit_err_db, fit_err_deg.
 #   doublet RAW --out V [--outn V] --clock V --vdd X --phase START:END:SIGN
 #          --from T1 --to T2 [--step 1.0]
 #       The edge as for settle; T1, T2 are absolute times with
@@ -54,6 +64,9 @@ namespace eval measure {
         --outp "" --outn "" --clock "" --vdd "" --phase * --step 1.0 --tol 1e-3
         --name settle_ns --reset 0 --inp - --inn - --p1 - --gain 2 --final-tol 0.005
     }
+    set spec(ncff) {
+        --t "" --beta "" --cm - --band 1e3:3e8 --beta-at 1e6 --max-db 3 --max-deg 20
+    }
     set spec(err) {
         --inp "" --inn "" --outp "" --outn "" --p1 "" --p2 "" --vdd "" --from ""
         --count "" --gain 2 --name err_mv --before 0.5e-9
@@ -71,7 +84,8 @@ namespace eval measure {
         --step 1.0
     }
     # options whose value must be a number
-    variable numeric {--vdd --step --tol --from --to --gain --before --reset --final-tol}
+    variable numeric {--vdd --step --tol --from --to --gain --before --reset --final-tol
+        --beta-at --max-db --max-deg}
 }
 
 # measure::Options sub args -- parse "--opt value" pairs against spec(sub);
@@ -278,6 +292,80 @@ proc measure::Cm {path opts} {
     return [list [dict get $opts --name] [cm::worst_mv $devs [dict get $opts --count]]]
 }
 
+# measure::NcffFit fr t bet cmr band beta_at max_db max_deg -- the NCFF fit of t/|beta|:
+# fr frequencies (Hz), t and bet {re im} pairs, cmr {re im} pairs or "" (no check). Returns
+# the dict of ncff::fit with beta added. The model bench (model/bench.tcl) fits the same way.
+proc measure::NcffFit {fr t bet cmr band beta_at max_db max_deg} {
+    if {![namespace exists ::ncff]} {
+        uplevel #0 [list source [file join $::measure_dir .. model fit.tcl]]
+    }
+    lassign [split $band :] flo fhi
+    foreach x [list $flo $fhi $beta_at $max_db $max_deg] {
+        if {![string is double -strict $x]} { error "ncff: not a number: \"$x\"" }
+    }
+    if {!($flo < $fhi)} { error "ncff: band $band is empty" }
+    set beta ""
+    set fs {}
+    set hs {}
+    if {$cmr eq ""} { set cmr [lrepeat [llength $fr] {}] }
+    foreach f $fr x $t b $bet c $cmr {
+        set f [lindex $f 0]
+        if {$beta eq "" && $f >= $beta_at} {
+            lassign $b br bi
+            set beta [expr {hypot($br, $bi)}]
+            set bdeg [expr {atan2($bi, $br) * 180.0 / 3.14159265358979}]
+        }
+        if {$f < $flo || $f > $fhi} continue
+        if {$c ne ""} {
+            set cdb [expr {20.0 * log10(hypot([lindex $c 0], [lindex $c 1]))}]
+            if {$cdb > -40.0} {
+                error [format "output common mode %.1f dB of the differential at %.4g Hz:\
+                    the AC solve is not to be trusted (XR-4)" $cdb $f]
+            }
+        }
+        lappend fs $f
+        lappend hs $x
+    }
+    if {$beta eq ""} { error "ncff: the AC run does not reach $beta_at Hz" }
+    if {!($beta > 0.1 && $beta < 1.0) || abs($bdeg) > 5.0} {
+        error [format "ncff: beta %.4g at %g deg, not a capacitive divider" $beta $bdeg]
+    }
+    set hs [lmap h $hs { list [expr {[lindex $h 0] / $beta}] [expr {[lindex $h 1] / $beta}] }]
+    set r [ncff::fit $fs $hs]
+    dict with r {}
+    if {!($p2 > 0) || !($af > 0) || !($fz > 0)} {
+        error [format "ncff: fit without an NCFF meaning: f_p2 %g Hz, Af %g, f_z %g Hz" \
+                   $p2 $af $fz]
+    }
+    if {$err_db > $max_db || $err_deg > $max_deg} {
+        error [format "ncff: the fit misses the data by %.2f dB, %.1f deg (limits %g dB,\
+            %g deg)" $err_db $err_deg $max_db $max_deg]
+    }
+    dict set r beta $beta
+    return $r
+}
+
+proc measure::Ncff {path opts} {
+    set plot [raw::plot [raw::read $path] AC*]
+    set fr [raw::vec $plot frequency]
+    set t [raw::vec $plot [dict get $opts --t]]
+    set bet [raw::vec $plot [dict get $opts --beta]]
+    set cmr ""
+    if {[dict get $opts --cm] ne "-"} { set cmr [raw::vec $plot [dict get $opts --cm]] }
+    foreach v [list $t $bet $cmr] {
+        if {$v ne "" && [llength [lindex $v 0]] != 2} {
+            error "ncff: the response vectors must be complex (an AC plot)"
+        }
+    }
+    set r [NcffFit $fr $t $bet $cmr [dict get $opts --band] [dict get $opts --beta-at] \
+               [dict get $opts --max-db] [dict get $opts --max-deg]]
+    dict with r {}
+    return [list a0_db [expr {20.0 * log10(abs($a0))}] fp1_khz [expr {$p1 / 1e3}] \
+                fp2_mhz [expr {$p2 / 1e6}] fz_mhz [expr {$fz / 1e6}] \
+                z_over_p2 [expr {$fz / $p2}] beta_mid $beta fit_err_db $err_db \
+                fit_err_deg $err_deg]
+}
+
 proc measure::Doublet {path opts} {
     lassign [Transient $path] plot t
     set v [raw::vec $plot [dict get $opts --out]]
@@ -299,11 +387,11 @@ proc measure::Doublet {path opts} {
 proc measure::main {argv} {
     variable spec
     if {[llength $argv] < 2} {
-        error "usage: tclsh measure.tcl settle|err|gain|cm|doublet RAWFILE options..."
+        error "usage: tclsh measure.tcl settle|err|gain|cm|ncff|doublet RAWFILE options..."
     }
     set argv [lassign $argv sub path]
     if {![info exists spec($sub)]} {
-        error "unknown subcommand \"$sub\" (settle, err, gain, cm, doublet)"
+        error "unknown subcommand \"$sub\" (settle, err, gain, cm, ncff, doublet)"
     }
     set opts [Options $sub {*}$argv]
     switch -- $sub {
@@ -311,6 +399,7 @@ proc measure::main {argv} {
         err     { set figs [Err $path $opts] }
         gain    { set figs [Gain $path $opts] }
         cm      { set figs [Cm $path $opts] }
+        ncff    { set figs [Ncff $path $opts] }
         doublet { set figs [Doublet $path $opts] }
     }
     # every figure is measured before any is printed

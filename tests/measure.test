@@ -195,6 +195,35 @@ test measure-3.4 {doublet, a flat trace fails} -body {
         --from 30e-9 --to 200e-9
 } -match glob -result {1 {} {measure: failed: doublet*}}
 
+# ---- ncff: the NCFF fit of a held loop (ncff.raw: p1 -50 kHz, p2 20 MHz, z 40 MHz) ----
+
+test measure-4.1 {ncff: p2 20 MHz, z 40 MHz, p1 -50 kHz, |A0| 73.62 dB, beta 0.45} -body {
+    set r [measure ncff [case ncff.raw] --t tl --beta bet --cm cmr]
+    list [near [figure $r fp2_mhz 2] 20 0.2] [near [figure $r fz_mhz 3] 40 0.4] \
+        [near [figure $r z_over_p2 4] 2 0.02] [near [figure $r fp1_khz 1] -50 0.5] \
+        [near [figure $r a0_db 0] 73.62 0.05] [near [figure $r beta_mid 5] 0.45 1e-6]
+} -result {ok ok ok ok ok ok}
+
+test measure-4.2 {ncff: a narrower band, 100 kHz to 100 MHz: the same pole and zero} -body {
+    set r [measure ncff [case ncff.raw] --t tl --beta bet --band 1e5:1e8]
+    list [near [figure $r fp2_mhz 2] 20 0.2] [near [figure $r fz_mhz 3] 40 0.4]
+} -result {ok ok}
+
+test measure-4.3 {ncff: T and beta swapped: beta is no capacitive divider, fails} -body {
+    measure ncff [case ncff.raw] --t bet --beta tl
+} -match glob -result {1 {} {measure: failed: ncff: beta * not a capacitive divider}}
+
+test measure-4.4 {ncff: the output CM 20 dB under the DM: the solve is not trusted} -body {
+    measure ncff [case ncff.raw] --t tl --beta bet --cm badcm
+} -match glob -result {1 {} {measure: failed: output common mode -20.0 dB of the differential*}}
+
+test measure-4.5 {ncff: a transient file, a missing vector, a band with too few points} -body {
+    list [lindex [measure ncff [case steps.raw] --t tl --beta bet] 0] \
+        [lindex [measure ncff [case ncff.raw] --t tl --beta nobeta] 0] \
+        [lindex [measure ncff [case ncff.raw] --t tl --beta bet --band 1e3:1e4] 0] \
+        [lindex [measure ncff [case ncff.raw] --t tl] 0]
+} -result {1 1 1 1}
+
 # ---- bad input files ----
 
 foreach {n file why} {
