@@ -118,10 +118,13 @@ proc settle::Window {t v t_edge t_end vf} {
 # settle::excursions t v t_edge t_end step tol
 #   Of the same window as settle_ns (vf = v(t_end)), in volts:
 #   overshoot: the largest excursion past vf in the step's direction, 0 when none;
-#   after:     the largest |v - vf| at a turning point of v after the first sample inside
-#              the band (the ringing's later peaks), 0 when v approaches vf without
-#              turning; above tol when the trace leaves the band again, so tol - after is
-#              the margin that the first entry keeps.
+#   after:     the largest |v - vf| at a turning point of v from the first entry into the
+#              band on, 0 when v reaches vf without turning; above tol when the trace
+#              leaves the band again, so tol - after is the margin that the first entry
+#              keeps. The entry is the first sample inside the band after the first turn
+#              of v that lies past the band in the step's direction (the overshoot's
+#              peak), or after the edge when v never turns past the band: a trace that
+#              passes through the band on its way to an overshoot has not entered it.
 # Fails on a non-number, tol <= 0, step = 0, an empty window, fewer than min_points
 # samples, or a trace that never enters the band before t_end.
 proc settle::excursions {t v t_edge t_end step tol} {
@@ -144,24 +147,34 @@ proc settle::excursions {t v t_edge t_end step tol} {
             \[$t_edge, $t_end\], need $min_points"
     }
     set sign [expr {$step > 0 ? 1.0 : -1.0}]
-    set over 0.0
-    set entry -1
     set n [llength $vw]
+    set over 0.0
     # the end point is vf itself: it neither overshoots nor counts as an entry
+    set turns {}
     for {set k 0} {$k < $n - 1} {incr k} {
-        set e [expr {[lindex $vw $k] - $vf}]
-        if {$sign * $e > $over} { set over [expr {$sign * $e}] }
-        if {$entry < 0 && abs($e) <= $tol} { set entry $k }
+        set y [lindex $vw $k]
+        if {$sign * ($y - $vf) > $over} { set over [expr {$sign * ($y - $vf)}] }
+        if {$k > 0 && ($y - [lindex $vw $k-1]) * ([lindex $vw $k+1] - $y) < 0} {
+            lappend turns $k
+        }
+    }
+    set from 0
+    foreach k $turns {
+        if {$sign * ([lindex $vw $k] - $vf) > $tol} { set from [expr {$k + 1}]; break }
+    }
+    set entry -1
+    for {set k $from} {$k < $n - 1} {incr k} {
+        if {abs([lindex $vw $k] - $vf) <= $tol} { set entry $k; break }
     }
     if {$entry < 0} {
         return -code error [format "settle: the trace never enters the band (%g V) of its\
             final value %g V before %g s" $tol $vf $t_end]
     }
     set after 0.0
-    for {set k [expr {max($entry, 1)}]} {$k < $n - 1} {incr k} {
-        set y [lindex $vw $k]
-        set turn [expr {($y - [lindex $vw $k-1]) * ([lindex $vw $k+1] - $y)}]
-        if {$turn < 0 && abs($y - $vf) > $after} { set after [expr {abs($y - $vf)}] }
+    foreach k $turns {
+        if {$k >= $entry && abs([lindex $vw $k] - $vf) > $after} {
+            set after [expr {abs([lindex $vw $k] - $vf)}]
+        }
     }
     return [list $over $after]
 }

@@ -104,25 +104,45 @@ test settle-4.3 {the +1 V ring read as a -1 V step: the overshoot is the 1 V sta
     list [near $over 1.0 1e-6] [near $after 0.8e-3 1e-6]
 } -result {ok ok}
 
-test settle-4.4 {ringing out of the band again (settle-1.5's trace): 2 mV, both} -body {
+# steps of 1 ns, values in V, then 1 V to 30 ns
+proc trace {shape} {
     set t {}
     set v {}
     for {set i 0} {$i <= 30} {incr i} {
         lappend t [expr {$i * 1e-9}]
-        lappend v [expr {$i == 0 ? 0.0 : $i == 1 ? 0.5 : $i == 10 ? 1.002 : 1.0}]
+        lappend v [expr {$i < [llength $shape] ? [lindex $shape $i] : 1.0}]
     }
+    return [list $t $v]
+}
+
+test settle-4.4 {out of the band again after the first entry: a -2 mV turn} -body {
+    lassign [trace {0 0.6 1.05 1.0005 0.998 0.9995}] t v
     lassign [settle::excursions $t $v 0 30e-9 1.0 1e-3] over after
-    list [near $over 2e-3 1e-9] [near $after 2e-3 1e-9]
+    list [near $over 0.05 1e-9] [near $after 2e-3 1e-9]
 } -result {ok ok}
 
-test settle-4.5 {tau 4 ns, no ringing: no overshoot, no turn after the entry} -body {
+test settle-4.5 {passing through the band on the way to the overshoot is no entry} -body {
+    # 0.9995 at 2 ns lies in the band on the way up to 1.03; the entry is 1.0008 at 5 ns,
+    # after which the trace turns at -0.6 mV
+    lassign [trace {0 0.5 0.9995 1.03 1.01 1.0008 0.9994 0.9998}] t v
+    lassign [settle::excursions $t $v 0 30e-9 1.0 1e-3] over after
+    list [near $over 0.03 1e-9] [near $after 0.6e-3 1e-9]
+} -result {ok ok}
+
+test settle-4.6 {in the band, then a 2 mV bump: the bump is the overshoot, the entry after it} -body {
+    lassign [trace {0 0.5 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.002 1.0}] t v
+    lassign [settle::excursions $t $v 0 30e-9 1.0 1e-3] over after
+    list [near $over 2e-3 1e-9] [near $after 0 1e-9]
+} -result {ok ok}
+
+test settle-4.7 {tau 4 ns, no ringing: no overshoot, no turn after the entry} -body {
     set t [vec steps.raw time]
     lassign [settle::excursions $t [vec steps.raw v(posp)-v(posn)] $::edge 60e-9 1.0 1e-3] \
         over after
     list [near $over 0 1e-6] [near $after 0 1e-6]
 } -result {ok ok}
 
-test settle-4.6 {never inside the band before the window end: fails} -body {
+test settle-4.8 {never inside the band before the window end: fails} -body {
     set t {}
     set v {}
     for {set i 0} {$i <= 30} {incr i} {
@@ -133,7 +153,7 @@ test settle-4.6 {never inside the band before the window end: fails} -body {
         [string match "settle: the trace never enters the band*" $msg]
 } -result {1 1}
 
-test settle-4.7 {bad arguments: tol, step, a non-number, too few samples} -body {
+test settle-4.9 {bad arguments: tol, step, a non-number, too few samples} -body {
     lassign [ring 1] t v
     list [catch {settle::excursions $t $v 0 30e-9 1.0 0}] \
         [catch {settle::excursions $t $v 0 30e-9 0 1e-3}] \
