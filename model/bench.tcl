@@ -1,21 +1,22 @@
-# bench.tcl - the model bench (architecture.md sections 5 and 7): the model's parameters
-# from the stage at the corner being judged, the model in Icarus, and its settling
-# against the transistors'. signoff runs it from the project's root as the command of
-# bench `model`, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (the drawn cells
-# extracted), SIGNOFF_VDD and SIGNOFF_VCM set.
+# bench.tcl - the model bench: the parameters of model/gainstage.sv from the stage at the
+# corner judged, then the model against the transistors on the settle bench's steps.
 #
-#   1 model_ac.sp   the stage held in p2 (benches/held_p2.inc): Tian's differential probe
-#                   at the OTA inputs gives the return ratio T; then the outputs driven
-#                   through 1 F, the top plates read: beta. A(s) = T/beta, fitted to the
-#                   NCFF form from 1 kHz to 300 MHz (model/fit.tcl): A0, f_p1, f_p2, f_z
-#   2 model_tr.sp   the settle bench's circuit and steps (benches/settle.inc), then two
-#                   steps of twice full scale: the transistors' settling, the edge delay
-#                   td (bench phi2 to the switches' p2) and the slew rates
-#   3 the model (model/gainstage.sv, model/settle_tb.sv) on the same clock edges and
-#     input, measured by the same procedure (meas/measure.tcl settle)
+#   T(f)      return ratio at the OTA inputs, stage held in p2 (benches/held_p2.inc, Tian)
+#   beta      top plates over outputs at 1 MHz, outputs driven through 1 F
+#   A = T/beta ~ G/((1 + jf/p1)(1 + jf/p2)) + Af/(1 + jf/p2), 1 kHz-300 MHz (model/fit.tcl):
+#             a0 = G + Af, fp1 = p1, fp2 = p2, fz = p1 (1 + G/Af)
+#   vl        I_tail/gm1 at the held operating point: I_tail = sum |id|, gm1 = one side's
+#             sum of gm, over the MOSFETs gated by the OTA inputs
+#   td        bench phi2 edge to the switches' p2
+#   sr        fastest 1 ns of vod in the 10 ns after the edge, steps of twice full scale
+#   kick      e = v(xn) - v(xp) 0.25 ns before the switches' p2, over 2 vs
+#   tkick     fall of phi1 to |e| at half the kick
+#   settle_err_pct = max over both steps |t_model - t_tr|/t_tr x 100 (meas/measure.tcl settle)
 #
-# Prints "name = number" only when every step has worked; otherwise a reason on stderr
-# and exit 1.
+# Decks: model_op.sp (listing), model_ac.sp (op, loop, beta), model_tr.sp (benches/settle.inc
+# and two steps of twice full scale). Run by signoff (command of bench model) with
+# SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (drawn cells extracted), SIGNOFF_VDD,
+# SIGNOFF_VCM; prints "name = number" only when every step worked, else exits 1.
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -38,6 +39,9 @@ namespace eval bench {
     # slew: the largest average rate over 1 ns in the 10 ns after the edge (a shorter
     # window reads the charge shared through S4 at the edge as slewing)
     variable sr_window 1e-9
+    # the kick is read this long before the switches' p2 (S2 and S4 begin to conduct below
+    # vdd/2)
+    variable kick_before 0.25e-9
     variable sr_span 10e-9
     # the model's output grid
     variable model_from 1.0e-6
@@ -61,18 +65,108 @@ proc bench::Write {path text} {
 # bench::Ngspice dir deck -- run one deck in dir; error on a non-zero exit or a missing raw.
 proc bench::Ngspice {dir deck raw} {
     set log [file rootname $deck].log
-    file delete -force [file join $dir $raw]
+    if {$raw ne ""} { file delete -force [file join $dir $raw] }
     if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck' > '$log' 2>&1"} msg]} {
         error "ngspice $deck failed (see [file join $dir $log]): [lindex [split $msg \n] 0]"
     }
-    if {![file exists [file join $dir $raw]]} {
+    if {$raw ne "" && ![file exists [file join $dir $raw]]} {
         error "ngspice $deck wrote no $raw (see [file join $dir $log])"
     }
     puts "model bench: ngspice $deck done"
 }
 
-proc bench::AcDeck {root header netlist} {
-    return [string map [list @H@ $header @N@ $netlist @R@ $root] {model bench: the stage held in the amplify phase, differential loop and feedback factor
+# bench::OpDeck root header netlist -- the held stage's operating point and its expanded
+# listing, from which the input pair is found (bench::Pair)
+proc bench::OpDeck {root header netlist} {
+    return [string map [list @H@ $header @N@ $netlist @R@ $root] {model bench: the stage held in the amplify phase, operating point and expanded listing
+.include @H@
+.include @N@
+.include @R@/spice/gainstage.spice
+.include @R@/benches/held_p2.inc
+.control
+listing e
+.endc
+.end
+}]
+}
+
+# bench::Pair log -- the OTA's input pair from an expanded listing: every MOSFET whose gate
+# is an OTA input (xpo, xno in benches/held_p2.inc). Found by connection, since extraction
+# renames and splits devices (the pair is 8 fingers x79, x100, ... on the extracted core).
+# All must share one source or drain node (the tail). Returns {names-on-xpo names-on-xno}.
+proc bench::Pair {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set side [dict create xpo {} xno {}]
+    set ends {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s} $line -> n d g s b]} {
+            continue
+        }
+        if {![dict exists $side $g]} continue
+        dict lappend side $g $n
+        lappend ends [list $d $s]
+    }
+    foreach g {xpo xno} {
+        if {[llength [dict get $side $g]] == 0} {
+            error "no MOSFET with its gate on $g in the listing ($log): the OTA's input pair not found"
+        }
+    }
+    set tail ""
+    foreach c [lindex $ends 0] {
+        set all 1
+        foreach de $ends { if {$c ni $de} { set all 0; break } }
+        if {$all} { set tail $c; break }
+    }
+    if {$tail eq ""} {
+        error "the devices gated by the OTA inputs share no source or drain node (no tail):\
+            [join [concat {*}[dict values $side]] {, }]"
+    }
+    return [list [dict get $side xpo] [dict get $side xno]]
+}
+
+# bench::Vl log pair -- V_L = I_tail/gm1 (V) from the AC run's printed operating point:
+# I_tail the sum of |id| over the pair, gm1 the mean over the two sides of each side's summed
+# gm (the differential transconductance d(i1 - i2)/d(v1 - v2) of the balanced pair).
+proc bench::Vl {log pair} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set got [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^@(m\.\S+)\[(id|gm)\]\s*=\s*(\S+)\s*$} $line -> n p x]} {
+            if {[dict exists $got $n $p]} { error "$n $p printed twice in $log" }
+            if {![string is double -strict $x] || $x != $x} { error "$n $p is not a number: \"$x\"" }
+            dict set got $n $p $x
+        }
+    }
+    set itail 0.0
+    set gms {}
+    foreach names $pair {
+        set gm 0.0
+        foreach n $names {
+            foreach p {id gm} {
+                if {![dict exists $got $n $p]} { error "no $p of $n in $log" }
+            }
+            set itail [expr {$itail + abs([dict get $got $n id])}]
+            set gm [expr {$gm + abs([dict get $got $n gm])}]
+        }
+        lappend gms $gm
+    }
+    set gm1 [expr {([lindex $gms 0] + [lindex $gms 1]) / 2.0}]
+    if {!($itail > 0) || !($gm1 > 0)} {
+        error [format "input pair without current or gm (I_tail %g A, gm1 %g S)" $itail $gm1]
+    }
+    return [list [expr {$itail / $gm1}] $itail $gm1]
+}
+
+proc bench::AcDeck {root header netlist pair} {
+    set prints {}
+    foreach n [concat {*}$pair] {
+        append prints "print @$n\[id\] @$n\[gm\]\n"
+    }
+    return [string map [list @H@ $header @N@ $netlist @R@ $root @P@ $prints] {model bench: the stage held in the amplify phase, differential loop and feedback factor
 .include @H@
 .include @N@
 .include @R@/spice/gainstage.spice
@@ -84,7 +178,9 @@ vbdn bdn 0 dc 0 ac 0
 cbdn bdn voutn 1e-18
 
 .control
-* Tian, differential: probes at +-1/2 V, then +-1 A (as benches/loop.sp)
+* the input pair at the held operating point (V_L)
+op
+@P@* Tian, differential: probes at +-1/2 V, then +-1 A (as benches/loop.sp)
 alter vprp acmag=0.5
 alter vprn acmag=0.5
 alter vprn acphase=180
@@ -154,7 +250,7 @@ if (dcm ge 3) or (dcm1 ge 3)
   quit 1
 end
 set filetype=ascii
-write model_tr.raw v(voutp) v(voutn) v(phi2) v(phi1) v(vinp) v(vinn) v(xdut.xcore.p2)
+write model_tr.raw v(voutp) v(voutn) v(phi2) v(phi1) v(vinp) v(vinn) v(xdut.xcore.p2) v(xdut.xp) v(xdut.xn)
 .endc
 .end
 }]
@@ -241,6 +337,53 @@ proc bench::Delay {plot vdd} {
         lappend ds [expr {$p - $e}]
     }
     return [expr {([lindex $ds 0] + [lindex $ds 1]) / 2.0}]
+}
+
+# bench::Kick plot vdd -- {kick tkick}: the OTA input e = v(xn) - v(xp) in the gap before
+# each of the settle bench's steps, per volt of the output's target 2 vs (vs = vin at the fall
+# of phi1), read 0.25 ns before the switches' p2; tkick from that fall of phi1 to where |e|
+# first reaches half of it. The means over the two steps.
+proc bench::Kick {plot vdd} {
+    variable phases
+    variable kick_before
+    set t [raw::vec $plot time]
+    set level [expr {$vdd / 2.0}]
+    set e [wave::diff [raw::vec $plot v(xdut.xn)] [raw::vec $plot v(xdut.xp)]]
+    set vin [wave::diff [raw::vec $plot v(vinp)] [raw::vec $plot v(vinn)]]
+    set ks {}
+    set ts {}
+    foreach ph $phases {
+        set edge [Edge $t [raw::vec $plot v(phi2)] $level $ph]
+        set f ""
+        foreach x [wave::cross $t [raw::vec $plot v(phi1)] $level fall] {
+            if {$x < $edge} { set f $x }
+        }
+        if {$f eq "" || $edge - $f > 10e-9} {
+            error "no fall of phi1 within 10 ns before the phi2 edge at $edge s"
+        }
+        set p [lindex [wave::cross $t [raw::vec $plot v(xdut.xcore.p2)] $level rise $edge] 0]
+        if {$p eq "" || $p - $edge > 5e-9} {
+            error "the switches' p2 does not rise within 5 ns of the phi2 edge at $edge s"
+        }
+        set vs [wave::at $t $vin $f]
+        if {abs($vs) < 0.1} {
+            error [format "sampled input %.4g V before the edge at %g s: too small to read the kick" $vs $edge]
+        }
+        set at [expr {$p - $kick_before}]
+        set eg [wave::at $t $e $at]
+        set half [expr {abs($eg) / 2.0}]
+        set tk ""
+        foreach x $t y $e {
+            if {$x <= $f} continue
+            if {$x > $at} break
+            if {abs($y) >= $half} { set tk [expr {$x - $f}]; break }
+        }
+        if {$tk eq ""} { set tk [expr {$at - $f}] }
+        lappend ks [expr {$eg / (2.0 * $vs)}]
+        lappend ts $tk
+    }
+    return [list [expr {([lindex $ks 0] + [lindex $ks 1]) / 2.0}] \
+                 [expr {([lindex $ts 0] + [lindex $ts 1]) / 2.0}]]
 }
 
 # bench::Slew plot vdd -- {sr_pos sr_neg} (V/s): in each step of twice full scale, the
@@ -334,10 +477,14 @@ proc bench::main {} {
         "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" \
         "setcs sourcepath = ( \$sourcepath '$root' )"] \n]\n
 
-    # ---- 1: loop and beta ----
-    Write [file join $dir model_ac.sp] [AcDeck $root $header $netlist]
+    # ---- 1: input pair, loop and beta ----
+    Write [file join $dir model_op.sp] [OpDeck $root $header $netlist]
+    Ngspice $dir model_op.sp ""
+    set pair [Pair [file join $dir model_op.log]]
+    Write [file join $dir model_ac.sp] [AcDeck $root $header $netlist $pair]
     Ngspice $dir model_ac.sp model_ac.raw
     set fit [Fit [file join $dir model_ac.raw]]
+    lassign [Vl [file join $dir model_ac.log] $pair] vl itail gm1
 
     # ---- 2: transistor steps ----
     Write [file join $dir model_tr.sp] [TrDeck $root $header $netlist]
@@ -347,6 +494,7 @@ proc bench::main {} {
     lassign [Settle $trraw $vdd] tr_pos tr_neg
     set td [Delay $tplot $vdd]
     lassign [Slew $tplot $vdd] sr_pos sr_neg
+    lassign [Kick $tplot $vdd] kick tkick
 
     # ---- 3: the model ----
     lassign $fit_band flo fhi
@@ -362,6 +510,11 @@ proc bench::main {} {
     lappend par [format "sr_pos %.9g transient, settle circuit: fastest 1 ns of a +2 V target step" $sr_pos]
     lappend par [format "sr_neg %.9g transient, settle circuit: fastest 1 ns of a -2 V target step" $sr_neg]
     lappend par [format "td %.9g transient, settle circuit: bench phi2 edge to the switches' p2" $td]
+    lappend par [format "vl %.9g held-amplify operating point: I_tail %.4g uA over gm1 %.4g uS\
+        (%d input-pair devices)" $vl [expr {$itail * 1e6}] [expr {$gm1 * 1e6}] \
+        [llength [concat {*}$pair]]]
+    lappend par [format "kick %.9g transient, settle circuit: OTA input in the gap per volt of 2 vs" $kick]
+    lappend par [format "tkick %.9g transient, settle circuit: fall of phi1 to the kick" $tkick]
     Write [file join $dir model.par] [join $par \n]\n
     Write [file join $dir model.stim] [Stimulus $tplot $vdd $model_to]
     set vvp [file join $dir gainstage.vvp]
@@ -400,6 +553,9 @@ proc bench::main {} {
         sr_pos_v_per_ns [expr {$sr_pos / 1e9}] \
         sr_neg_v_per_ns [expr {$sr_neg / 1e9}] \
         td_ns [expr {$td * 1e9}] \
+        vl_mv [expr {$vl * 1e3}] \
+        kick $kick \
+        tkick_ns [expr {$tkick * 1e9}] \
         settle_pos_ns $tr_pos \
         settle_neg_ns $tr_neg \
         model_settle_pos_ns $m_pos \

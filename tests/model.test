@@ -20,9 +20,14 @@ test model-0.1 {iverilog compiles the model and its bench} -body {
 # run_model par ?extra? -- vvp on a parameter file of tests/cases/ with the two steps of
 # model_steps.stim; returns {exit-status output raw-path}
 proc run_model {par args} {
-    set raw [file join $::meas_tmp [file rootname $par].raw]
+    run_model_on model_steps.stim $par {*}$args
+}
+
+# run_model_on stim par ?extra? -- the same with another stimulus of tests/cases/
+proc run_model_on {stim par args} {
+    set raw [file join $::meas_tmp [file rootname $par].[file rootname $stim].raw]
     file delete -force $raw
-    set code [catch {exec vvp -n $::model_vvp +params=[case $par] +stim=[case model_steps.stim] \
+    set code [catch {exec vvp -n $::model_vvp +params=[case $par] +stim=[case $stim] \
                          +raw=$raw +from=40e-9 +to=505e-9 +dt=20e-12 +vdd=1.8 +vcm=0.8 \
                          {*}$args 2>@1} out opts]
     if {$code} {
@@ -121,6 +126,45 @@ test model-1.6 {the model prints each parameter with the bench that gave it} -co
     list $code [regexp {gainstage model: beta 0\.5, test case} $out]
 } -result {0 1}
 
+test model-1.7 {first stage saturated: v1 ramps at w_p1 A1 V_L = 62.83 mV/ns, each sign} -constraints model -body {
+    lassign [run_model model_saturated.par +step_ps=1] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    # from td + 2 ns to td + 4 ns: 2 x 62.83 mV less Af (0.01) times the fall of e (0.063 V)
+    set want [expr {2e-9 * 2 * 3.141592653589793 * 1e3 * 1e6 * 0.01 - 0.01 * 0.5 * 0.1257}]
+    set up [expr {[model_at $raw [expr {$::e1 + 5e-9}]] - [model_at $raw [expr {$::e1 + 3e-9}]]}]
+    set dn [expr {[model_at $raw [expr {$::e2 + 5e-9}]] - [model_at $raw [expr {$::e2 + 3e-9}]]}]
+    list [near $up $want 0.002] [near $dn [expr {-$want}] 0.002]
+} -result {ok ok}
+
+test model-1.8 {V_L 0.1 V on a 1 mV step: the linear answer (model_doublet.par) to 2e-7 V} -constraints model -body {
+    lassign [run_model_on model_tiny.stim model_small.par] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    lassign [run_model_on model_tiny.stim model_doublet.par] code2 out2 raw2
+    if {$code2} { return "vvp exit $code2: $out2" }
+    set worst 0.0
+    foreach t {51e-9 53e-9 56e-9 60e-9 80e-9 120e-9 240e-9 303e-9 310e-9 490e-9} {
+        set worst [expr {max($worst, abs([model_at $raw $t] - [model_at $raw2 $t]))}]
+    }
+    # near the phase's end: 2 vs/(1 + 1/(A0 beta)), vs = 1 mV, but for the doublet's slow
+    # tail (0.02 % left at 190 ns)
+    set want [expr {2e-3 / (1.0 + 1.0 / (808 * 0.5))}]
+    list [expr {$worst < 2e-7}] [near [model_at $raw 240e-9] $want 1e-6] \
+        [near [model_at $raw 490e-9] [expr {-$want}] 1e-6]
+} -result {1 ok ok}
+
+test model-1.9 {kick in the gap: v1 starts p2 at -157 mV for vs = +0.5 V, +157 mV for -0.5 V} -constraints model -body {
+    lassign [run_model model_kick.par +step_ps=1] code out raw
+    if {$code} { return "vvp exit $code: $out" }
+    lassign [run_model model_saturated.par +step_ps=1] code2 out2 raw2
+    if {$code2} { return "vvp exit $code2: $out2" }
+    # the gap: 47.75 + 1 ns to 50.25 + 1 ns, 2.5 ns at 62.83 mV/ns; the shift stays while
+    # both runs ramp at the same limit
+    set want [expr {2.5e-9 * 2 * 3.141592653589793 * 1e3 * 1e6 * 0.01}]
+    set d1 [expr {[model_at $raw [expr {$::e1 + 3e-9}]] - [model_at $raw2 [expr {$::e1 + 3e-9}]]}]
+    set d2 [expr {[model_at $raw [expr {$::e2 + 3e-9}]] - [model_at $raw2 [expr {$::e2 + 3e-9}]]}]
+    list [near $d1 [expr {-$want}] 0.002] [near $d2 $want 0.002]
+} -result {ok ok}
+
 # ---- inputs that must be refused ----
 
 foreach {name par why} {
@@ -129,6 +173,9 @@ foreach {name par why} {
     2.3 model_novalue.par {no value}
     2.4 model_twice.par {given twice}
     2.5 model_unknown.par {unknown parameter}
+    2.9 model_missing_vl.par {has no vl}
+    2.10 model_garbled_vl.par {not a number}
+    2.11 model_zero_vl.par {vl 0 V not in}
 } {
     test model-$name "$par: refused, no raw file" -constraints model -body {
         lassign [run_model $par] code out raw
@@ -291,8 +338,69 @@ test model-4.5 {stimulus: one line at zero and one at each clock edge, with vin 
     lrange [split [string trim $s] \n] 1 end
 } -result {{0 0 0 0} {5e-10 1 0 0.1} {2.5e-09 0 0 0.4} {3.5e-09 0 1 0.4} {4.5e-09 0 0 0.2}}
 
+test model-4.6 {pair: the MOSFETs gated by xpo and xno, one side each; decoys left out} -body {
+    bench::Pair [case model_listing.txt]
+} -result {m.xota.x51.msky130_fd_pr__nfet_01v8 {m.xota.x79.msky130_fd_pr__nfet_01v8 m.xota.x100.msky130_fd_pr__nfet_01v8}}
+
+test model-4.7 {pair: no common tail, or no device on one input, refused} -body {
+    set e1 [catch {bench::Pair [case model_listing_notail.txt]} m1]
+    set e2 [catch {bench::Pair [case model_op.txt]} m2]
+    list $e1 [string match "*no tail*" $m1] $e2 [string match "*gate on xpo*" $m2]
+} -result {1 1 1 1}
+
+test model-4.8 {V_L: I_tail 100 uA over gm1 800 uS = 0.125 V (|id| of a reversed finger)} -body {
+    lassign [bench::Vl [case model_op.txt] [bench::Pair [case model_listing.txt]]] vl it gm
+    list [near $vl 0.125 1e-9] [near $it 1e-4 1e-12] [near $gm 8e-4 1e-12]
+} -result {ok ok ok}
+
+test model-4.9 {V_L: a device without its gm, or a value given twice, refused} -body {
+    set pair [bench::Pair [case model_listing.txt]]
+    set f [open [case model_op.txt]]; set text [read $f]; close $f
+    set short [file join $::meas_tmp kick_short.log]
+    set f [open $short w]; puts $f [join [lrange [split $text \n] 0 end-2] \n]; close $f
+    set twice [file join $::meas_tmp kick_twice.log]
+    set f [open $twice w]; puts $f "$text[lindex [split $text \n] 1]"; close $f
+    set e1 [catch {bench::Vl $short $pair} m1]
+    set e2 [catch {bench::Vl $twice $pair} m2]
+    list $e1 [string match "*no gm of*" $m1] $e2 [string match "*printed twice*" $m2]
+} -result {1 1 1 1}
+
+# the settle bench's two steps: phi1 falls through 0.9 V at f, phi2 rises at edge, the
+# switches' p2 0.65 ns later; e = xn - xp goes to kick x 2 vs at f + tk; vin = +-0.5 V
+proc kick_plot {k1 tk1 k2 tk2 {vs 0.5}} {
+    set t {}; set c1 {}; set c2 {}; set p2 {}; set xp {}; set xn {}; set vp {}; set vn {}
+    for {set k 0} {$k <= 50000} {incr k} {
+        set x [expr {1.0e-6 + $k * 10e-12}]
+        lappend t $x
+        set a 0.0; set b 0.0; set s 0.0; set e 0.0; set v $vs
+        foreach edge {1050.25e-9 1302.25e-9} f {1047.75e-9 1299.75e-9} kk [list $k1 $k2] tk [list $tk1 $tk2] sg {1 -1} {
+            if {$x > $f - 48e-9 && $x < $f + 0.25e-9} { set a [expr {min(1.8, 1.8 * ($f + 0.25e-9 - $x) / 0.5e-9)}] }
+            if {$x > $edge - 0.25e-9 && $x < $edge + 190e-9} { set b [expr {min(1.8, 1.8 * ($x - $edge + 0.25e-9) / 0.5e-9)}] }
+            if {$x > $edge + 0.55e-9 && $x < $edge + 190e-9} { set s [expr {min(1.8, 1.8 * ($x - $edge - 0.55e-9) / 0.2e-9)}] }
+            if {$x > $f + $tk && $x < $edge + 0.6e-9} { set e [expr {$kk * 2 * $sg * $vs}] }
+            if {$x > $f - 30e-9 && $x < $edge + 150e-9} { set v [expr {$sg * $vs}] }
+        }
+        lappend c1 $a; lappend c2 $b; lappend p2 $s
+        lappend xn [expr {1.0 + $e / 2}]; lappend xp [expr {1.0 - $e / 2}]
+        lappend vp [expr {0.8 + $v / 2}]; lappend vn [expr {0.8 - $v / 2}]
+    }
+    tplot time $t v(phi1) $c1 v(phi2) $c2 v(xdut.xcore.p2) $p2 v(xdut.xn) $xn v(xdut.xp) $xp \
+        v(vinp) $vp v(vinn) $vn
+}
+
+test model-4.10 {kick: -0.08 and -0.06 of 2 vs at 1.5 and 1.0 ns, both signs of vs: means} -body {
+    lassign [bench::Kick [kick_plot -0.08 1.5e-9 -0.06 1.0e-9] 1.8] k tk
+    lassign [bench::Kick [kick_plot 0.06 1.0e-9 0.08 1.5e-9] 1.8] k2 tk2
+    list [near $k -0.07 1e-4] [near $tk 1.25e-9 2e-11] [near $k2 0.07 1e-4] [near $tk2 1.25e-9 2e-11]
+} -result {ok ok ok ok}
+
+test model-4.11 {kick: a sampled input under 0.1 V is refused} -body {
+    list [catch {bench::Kick [kick_plot -0.08 1.5e-9 -0.08 1.5e-9 0.05] 1.8} msg] \
+        [string match "*too small*" $msg]
+} -result {1 1}
+
 # the scratch files of these tests
-foreach f [glob -nocomplain -directory $::meas_tmp model.vvp model_*.raw bad.stim bad.raw none.raw] {
+foreach f [glob -nocomplain -directory $::meas_tmp model.vvp model_*.raw bad.stim bad.raw none.raw kick_*.log] {
     file delete -force $f
 }
 

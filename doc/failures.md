@@ -111,6 +111,28 @@ asymmetry to show; it is linear there (make sweep-load, doc/sweep-load.md). Not 
 and their first-stage slewing and switch steps weigh more. Recorded in doc/sweep-load.md;
 the row model_settle is judged at 1 pF, where it holds.
 
+**A linear first stage overshot 9.4 % at tt against the transistors' 2.2-3.7 %** (v1 at
+1.72 times its end value). At the phi2 edge the OTA sees about 0.45 V, four times the pair's
+V_L = I_tail/gm1 (0.097-0.123 V, held operating point): the pair steers its whole tail and o1
+slews at I_tail/C1. Fix: A1 e became A1 V_L tanh(e/V_L) (tt 14.0 to 6.9 %, ss_hot 3.3 to
+1.1 %).
+
+**o1 starts the amplify phase on the wrong side (v1 about -0.25 V for a +1 V step at tt).**
+From the fall of p1e to S2 and S4 closing, S6 has let o1 go and S1's charge sits on the
+floating bottom plates: the OTA sees -0.06 to -0.10 of 2 vs for 1.1-2.3 ns. Fix: the model
+integrates that gap (parameters kick and tkick from the transient); tt 6.9 to 3.3 %,
+ss_hot 1.1 to 0.5 %.
+
+**With both, the model is 16.3 % fast at ss_cold, 19.8 % at ff_cold and 12.3 % at ff_hot**
+(6.9, 10.2 and 9.0 % with the linear model). Past about 12 ns the transistors' tail decays
+with 5.3 ns (ss_cold), 4.7 ns (ff_cold), about 4.2 ns (tt) against the fitted loop's 3.4,
+2.5 and 3.5 ns: the loop is fitted with vod = 0, and the tail lives at vod = +-1 V (outputs
+at 0.3 and 1.3 V, the NMOS output devices near triode); the linear model's overshoot had
+stood in for that slower tail. Also the sustained output rate on the steps of twice full
+scale (0.13-0.23 V/ns, 3-7 ns after the edge) is a third of sr_pos and sr_neg
+(0.45-0.76 V/ns, read in the first nanosecond, which is S4's charge step). Open: the loop
+fitted about the settled output, and the slew read after the charge step.
+
 ## Load sweep and datasheet
 
 **The settle measure refused two of three mismatch samples at tt** (a trial run with
