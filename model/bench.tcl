@@ -6,7 +6,8 @@
 #   A = T/beta ~ G/((1 + jf/p1)(1 + jf/p2)) + Af/(1 + jf/p2), 1 kHz-300 MHz (model/fit.tcl):
 #             a0 = G + Af, fp1 = p1, fp2 = p2, fz = p1 (1 + G/Af)
 #   vl        I_tail/gm1 at the held operating point: I_tail = sum |id|, gm1 = one side's
-#             sum of gm, over the MOSFETs gated by the OTA inputs
+#             sum of gm, over the MOSFETs gated by the OTA inputs; the input pair's linear
+#             range, printed (vl_mv), not a parameter of the linear first stage
 #   td        bench phi2 edge to the switches' p2
 #   sr        fastest 1 ns of vod in the 10 ns after the edge, steps of twice full scale
 #   kick      e = v(xn) - v(xp) 0.25 ns before the switches' p2, over 2 vs
@@ -510,9 +511,9 @@ proc bench::main {} {
     lappend par [format "sr_pos %.9g transient, settle circuit: fastest 1 ns of a +2 V target step" $sr_pos]
     lappend par [format "sr_neg %.9g transient, settle circuit: fastest 1 ns of a -2 V target step" $sr_neg]
     lappend par [format "td %.9g transient, settle circuit: bench phi2 edge to the switches' p2" $td]
-    lappend par [format "vl %.9g held-amplify operating point: I_tail %.4g uA over gm1 %.4g uS\
-        (%d input-pair devices)" $vl [expr {$itail * 1e6}] [expr {$gm1 * 1e6}] \
-        [llength [concat {*}$pair]]]
+    puts [format "model bench: vl %.9g held-amplify operating point: I_tail %.4g uA over gm1\
+        %.4g uS (%d input-pair devices); printed, not a parameter of the model" $vl \
+        [expr {$itail * 1e6}] [expr {$gm1 * 1e6}] [llength [concat {*}$pair]]]
     lappend par [format "kick %.9g transient, settle circuit: OTA input in the gap per volt of 2 vs" $kick]
     lappend par [format "tkick %.9g transient, settle circuit: fall of phi1 to the kick" $tkick]
     Write [file join $dir model.par] [join $par \n]\n

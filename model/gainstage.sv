@@ -4,27 +4,24 @@
 //   p1:   vs = vin at the fall of phi1; v1 = vo = 0 (S6 and S5 closed)
 //   gap:  from the fall of phi1 plus tkick to the rise of phi2 plus td:
 //           e   = kick 2 vs
-//           v1' = w_p1 (A1 V_L tanh(e/V_L) - v1),  vo = 0
+//           v1' = w_p1 (A1 e - v1),  vo = 0
 //   p2:   from the rise of phi2 plus td:
 //           e   = beta (2 vs - vo)
-//           v1' = w_p1 (A1 V_L tanh(e/V_L) - v1)
+//           v1' = w_p1 (A1 e - v1)
 //           vo' = clamp(w_p2 (Af e + A2 v1 - vo), -sr_neg, +sr_pos)
 //
 // A0 = A1 A2 + Af, w_z = w_p1 (1 + A1 A2 / Af): Af = A0 w_p1 / w_z; A2 = 1 (v1 at the
 // output's scale, only A1 A2 is seen outside). fp1 < 0 with A0 < 0: a right-half-plane
 // pole, as the extracted core's held loop has below 100 kHz.
 //
-// First stage: a pair of tail I_tail and transconductance gm1 (d(i1 - i2)/d(v1 - v2))
-// gives i = I_tail tanh(e/V_L), V_L = I_tail/gm1: slope gm1 at e = 0, I_tail at the limit.
-// Into C1 that limit is the slew of o1, I_tail/C1; at the model's scale
-// |A1 w_p1| V_L = A2' (gm1/C1) (I_tail/gm1) = A2' I_tail/C1, A2' the second stage's gain,
-// since A1 w_p1 A2 = A2' gm1/C1 is what the loop fit sees.
+// First stage linear: a tanh limit at V_L = I_tail/gm1 of the input pair (the held
+// operating point, printed by the bench as vl_mv) left the model's doublet tail exposed at
+// ff and its overshoot short at tt and ss (19-50 % on the settling time, doc/failures.md).
 // Gap: S6 lets o1 go at the fall of p1e, S1's charge lands on the bottom plates while the
 // top plates float, and the OTA sees kick 2 vs until S2 and S4 close; v1 starts p2 there.
 //
 // Parameters: +params=FILE, one a line, "name value source...", each exactly once:
-// a0, fp1 (Hz), fp2 (Hz), fz (Hz), beta, sr_pos, sr_neg (V/s), td (s), vl (V), kick,
-// tkick (s). +step_ps=H: step (default 5 ps, at most 10 ps).
+// a0, fp1 (Hz), fp2 (Hz), fz (Hz), beta, sr_pos, sr_neg (V/s), td (s), kick, tkick (s). +step_ps=H: step (default 5 ps, at most 10 ps).
 
 module gainstage (
     input  wire phi1,
@@ -34,7 +31,7 @@ module gainstage (
 );
   localparam real PI = 3.141592653589793;
 
-  real a0, fp1, fp2, fz, beta, sr_pos, sr_neg, td, vl, kick, tkick;
+  real a0, fp1, fp2, fz, beta, sr_pos, sr_neg, td, kick, tkick;
   real h;
   real w1, w2, wz, af, a1, a2;
   real vs, v1, vo;
@@ -91,13 +88,13 @@ module gainstage (
   function automatic real d_v1(input real x1, input real xo);
     real e;
     e = beta * (2.0 * vs - xo);
-    return w1 * (a1 * vl * $tanh(e / vl) - x1);
+    return w1 * (a1 * e - x1);
   endfunction
 
   function automatic real d_v1_gap(input real x1);
     real e;
     e = kick * 2.0 * vs;
-    return w1 * (a1 * vl * $tanh(e / vl) - x1);
+    return w1 * (a1 * e - x1);
   endfunction
 
   function automatic real d_vo(input real x1, input real xo);
@@ -139,7 +136,7 @@ module gainstage (
     integer fd, n, i, lineno;
     real x;
     integer k;
-    reg [10:0] seen;
+    reg [9:0] seen;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "gainstage model: no parameter file (+params=FILE)");
     if (!$value$plusargs("step_ps=%f", x)) x = 5.0;
@@ -149,7 +146,7 @@ module gainstage (
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "gainstage model: cannot open %s", path);
     lineno = 0;
-    seen = 11'b0;
+    seen = 10'b0;
     while (!$feof(fd)) begin
       line = "";
       n = $fgets(line, fd);
@@ -184,16 +181,15 @@ module gainstage (
         5: sr_pos = x;
         6: sr_neg = x;
         7: td = x;
-        8: vl = x;
-        9: kick = x;
-        10: tkick = x;
+        8: kick = x;
+        9: tkick = x;
       endcase
       $write("gainstage model: %s %g,%s", name, x, source);
       if (source.len() == 0 || source.substr(source.len() - 1, source.len() - 1) != "\n")
         $write("\n");
     end
     $fclose(fd);
-    for (k = 0; k < 11; k = k + 1)
+    for (k = 0; k < 10; k = k + 1)
       if (!seen[k]) $fatal(1, "gainstage model: %s has no %s", path, name_of(k));
     if (!(a0 != 0.0 && fp1 != 0.0 && fz > 0.0 && fp2 > 0.0))
       $fatal(1, "gainstage model: a0 and fp1 must not be zero, fz and fp2 must be positive");
@@ -203,8 +199,6 @@ module gainstage (
       $fatal(1, "gainstage model: slew rates must be positive (sr_pos %g, sr_neg %g)", sr_pos, sr_neg);
     if (!(td >= 0.0 && td < 1e-8))
       $fatal(1, "gainstage model: td %g s not in [0, 10 ns)", td);
-    if (!(vl > 0.0 && vl <= 1e3))
-      $fatal(1, "gainstage model: vl %g V not in (0, 1 kV]", vl);
     if (!(kick >= -1.0 && kick <= 1.0))
       $fatal(1, "gainstage model: kick %g not in [-1, 1]", kick);
     if (!(tkick >= 0.0 && tkick < 1e-8))
@@ -221,14 +215,13 @@ module gainstage (
       5: return "sr_pos";
       6: return "sr_neg";
       7: return "td";
-      8: return "vl";
-      9: return "kick";
+      8: return "kick";
       default: return "tkick";
     endcase
   endfunction
 
   function automatic integer index_of(input string name);
-    for (integer k = 0; k < 11; k = k + 1)
+    for (integer k = 0; k < 10; k = k + 1)
       if (name == name_of(k)) return k;
     return -1;
   endfunction

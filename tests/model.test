@@ -126,43 +126,15 @@ test model-1.6 {the model prints each parameter with the bench that gave it} -co
     list $code [regexp {gainstage model: beta 0\.5, test case} $out]
 } -result {0 1}
 
-test model-1.7 {first stage saturated: v1 ramps at w_p1 A1 V_L = 62.83 mV/ns, each sign} -constraints model -body {
-    lassign [run_model model_saturated.par +step_ps=1] code out raw
-    if {$code} { return "vvp exit $code: $out" }
-    # from td + 2 ns to td + 4 ns: 2 x 62.83 mV less Af (0.01) times the fall of e (0.063 V)
-    set want [expr {2e-9 * 2 * 3.141592653589793 * 1e3 * 1e6 * 0.01 - 0.01 * 0.5 * 0.1257}]
-    set up [expr {[model_at $raw [expr {$::e1 + 5e-9}]] - [model_at $raw [expr {$::e1 + 3e-9}]]}]
-    set dn [expr {[model_at $raw [expr {$::e2 + 5e-9}]] - [model_at $raw [expr {$::e2 + 3e-9}]]}]
-    list [near $up $want 0.002] [near $dn [expr {-$want}] 0.002]
-} -result {ok ok}
-
-test model-1.8 {V_L 0.1 V on a 1 mV step: the linear answer (model_doublet.par) to 2e-7 V} -constraints model -body {
-    lassign [run_model_on model_tiny.stim model_small.par] code out raw
-    if {$code} { return "vvp exit $code: $out" }
-    lassign [run_model_on model_tiny.stim model_doublet.par] code2 out2 raw2
-    if {$code2} { return "vvp exit $code2: $out2" }
-    set worst 0.0
-    foreach t {51e-9 53e-9 56e-9 60e-9 80e-9 120e-9 240e-9 303e-9 310e-9 490e-9} {
-        set worst [expr {max($worst, abs([model_at $raw $t] - [model_at $raw2 $t]))}]
-    }
-    # near the phase's end: 2 vs/(1 + 1/(A0 beta)), vs = 1 mV, but for the doublet's slow
-    # tail (0.02 % left at 190 ns)
-    set want [expr {2e-3 / (1.0 + 1.0 / (808 * 0.5))}]
-    list [expr {$worst < 2e-7}] [near [model_at $raw 240e-9] $want 1e-6] \
-        [near [model_at $raw 490e-9] [expr {-$want}] 1e-6]
-} -result {1 ok ok}
-
-test model-1.9 {kick in the gap: v1 starts p2 at -157 mV for vs = +0.5 V, +157 mV for -0.5 V} -constraints model -body {
+test model-1.7 {kick in the gap: the output shifted -1.571 mV for vs = +0.5 V, +1.571 mV for -0.5 V} -constraints model -body {
     lassign [run_model model_kick.par +step_ps=1] code out raw
     if {$code} { return "vvp exit $code: $out" }
-    lassign [run_model model_saturated.par +step_ps=1] code2 out2 raw2
+    lassign [run_model model_nokick.par +step_ps=1] code2 out2 raw2
     if {$code2} { return "vvp exit $code2: $out2" }
-    # the gap: 47.75 + 1 ns to 50.25 + 1 ns, 2.5 ns at 62.83 mV/ns; the shift stays while
-    # both runs ramp at the same limit
-    set want [expr {2.5e-9 * 2 * 3.141592653589793 * 1e3 * 1e6 * 0.01}]
-    set d1 [expr {[model_at $raw [expr {$::e1 + 3e-9}]] - [model_at $raw2 [expr {$::e1 + 3e-9}]]}]
-    set d2 [expr {[model_at $raw [expr {$::e2 + 3e-9}]] - [model_at $raw2 [expr {$::e2 + 3e-9}]]}]
-    list [near $d1 [expr {-$want}] 0.002] [near $d2 $want 0.002]
+    set want [expr {2 * 3.141592653589793 * 1e6 * 0.1 * 2.5e-9}]
+    set d1 [expr {[model_at $raw [expr {$::e1 + 2e-9}]] - [model_at $raw2 [expr {$::e1 + 2e-9}]]}]
+    set d2 [expr {[model_at $raw [expr {$::e2 + 2e-9}]] - [model_at $raw2 [expr {$::e2 + 2e-9}]]}]
+    list [near $d1 [expr {-$want}] [expr {0.03 * $want}]] [near $d2 $want [expr {0.03 * $want}]]
 } -result {ok ok}
 
 # ---- inputs that must be refused ----
@@ -173,9 +145,6 @@ foreach {name par why} {
     2.3 model_novalue.par {no value}
     2.4 model_twice.par {given twice}
     2.5 model_unknown.par {unknown parameter}
-    2.9 model_missing_vl.par {has no vl}
-    2.10 model_garbled_vl.par {not a number}
-    2.11 model_zero_vl.par {vl 0 V not in}
 } {
     test model-$name "$par: refused, no raw file" -constraints model -body {
         lassign [run_model $par] code out raw
