@@ -26,17 +26,7 @@ proc settle::settle_ns {t v t_edge t_end step tol {t_reset ""} {vf_expect ""} {f
     variable min_points
     variable step_rel
     if {$t_reset eq ""} { set t_reset $t_edge }
-    foreach {what x} [list t_edge $t_edge t_end $t_end step $step tol $tol t_reset $t_reset \
-                          final_rel $final_rel] {
-        if {![string is double -strict $x]} {
-            return -code error "settle: $what is not a number: \"$x\""
-        }
-    }
-    if {$tol <= 0} { return -code error "settle: tol must be positive, got $tol" }
-    if {$step == 0} { return -code error "settle: step must not be zero" }
-    if {$t_end <= $t_edge} {
-        return -code error "settle: window end $t_end is not after the edge $t_edge"
-    }
+    Args $t_edge $t_end $step $tol t_reset $t_reset final_rel $final_rel
     if {$t_reset > $t_edge} {
         return -code error "settle: the reset level is read at $t_reset, after the edge $t_edge"
     }
@@ -94,6 +84,21 @@ proc settle::settle_ns {t v t_edge t_end step tol {t_reset ""} {vf_expect ""} {f
     return [expr {($ts - $t_edge) * 1e9}]
 }
 
+# settle::Args t_edge t_end step tol ?name value ...? -- the window's and the band's checks:
+# every value a number, tol > 0, step != 0, t_end after t_edge.
+proc settle::Args {t_edge t_end step tol args} {
+    foreach {what x} [list t_edge $t_edge t_end $t_end step $step tol $tol {*}$args] {
+        if {![string is double -strict $x]} {
+            return -code error -level 2 "settle: $what is not a number: \"$x\""
+        }
+    }
+    if {$tol <= 0} { return -code error -level 2 "settle: tol must be positive, got $tol" }
+    if {$step == 0} { return -code error -level 2 "settle: step must not be zero" }
+    if {$t_end <= $t_edge} {
+        return -code error -level 2 "settle: window end $t_end is not after the edge $t_edge"
+    }
+}
+
 # settle::Window t v t_edge t_end vf -- {tw vw inside}: the samples strictly inside
 # (t_edge, t_end), framed by the trace at t_edge and vf at t_end; inside counts the
 # samples in [t_edge, t_end]. The window opens at the edge: the reset level only sets the
@@ -129,16 +134,7 @@ proc settle::Window {t v t_edge t_end vf} {
 # samples, or a trace that never enters the band before t_end.
 proc settle::excursions {t v t_edge t_end step tol} {
     variable min_points
-    foreach {what x} [list t_edge $t_edge t_end $t_end step $step tol $tol] {
-        if {![string is double -strict $x]} {
-            return -code error "settle: $what is not a number: \"$x\""
-        }
-    }
-    if {$tol <= 0} { return -code error "settle: tol must be positive, got $tol" }
-    if {$step == 0} { return -code error "settle: step must not be zero" }
-    if {$t_end <= $t_edge} {
-        return -code error "settle: window end $t_end is not after the edge $t_edge"
-    }
+    Args $t_edge $t_end $step $tol
     wave::check $t $v
     set vf [wave::at $t $v $t_end]
     lassign [Window $t $v $t_edge $t_end $vf] tw vw inside

@@ -265,49 +265,9 @@ proc bench::Fit {raw} {
     variable fit_max_db
     variable fit_max_deg
     set plot [raw::plot [raw::read $raw] AC*]
-    set fr [raw::vec $plot frequency]
-    set tl [raw::vec $plot tl]
-    set bet [raw::vec $plot bet]
-    set cmr [raw::vec $plot cmr]
-    lassign $fit_band flo fhi
-    set beta ""
-    set fs {}
-    set ts {}
-    foreach f $fr t $tl b $bet c $cmr {
-        set f [lindex $f 0]
-        if {$beta eq "" && $f >= $beta_at} {
-            lassign $b br bi
-            set beta [expr {hypot($br, $bi)}]
-            set bdeg [expr {atan2($bi, $br) * 180.0 / 3.14159265358979}]
-        }
-        if {$f < $flo || $f > $fhi} continue
-        set cdb [expr {20.0 * log10(hypot([lindex $c 0], [lindex $c 1]))}]
-        if {$cdb > -40.0} {
-            error [format "output common mode %.1f dB of the differential at %.4g Hz:\
-                the AC solve is not to be trusted (XR-4)" $cdb $f]
-        }
-        lappend fs $f
-        lappend ts $t
-    }
-    if {$beta eq ""} { error "the AC run does not reach $beta_at Hz" }
-    if {!($beta > 0.1 && $beta < 1.0) || abs($bdeg) > 5.0} {
-        error [format "beta %.4g at %g deg, not a capacitive divider" $beta $bdeg]
-    }
-    set hs {}
-    foreach t $ts {
-        lappend hs [list [expr {[lindex $t 0] / $beta}] [expr {[lindex $t 1] / $beta}]]
-    }
-    set r [ncff::fit $fs $hs]
-    dict with r {}
-    if {!($p2 > 0) || !($af > 0) || !($fz > 0)} {
-        error [format "fit without an NCFF meaning: f_p2 %g Hz, Af %g, f_z %g Hz" $p2 $af $fz]
-    }
-    if {$err_db > $fit_max_db || $err_deg > $fit_max_deg} {
-        error [format "the fit misses the loop by %.2f dB, %.1f deg (limits %g dB, %g deg)" \
-                   $err_db $err_deg $fit_max_db $fit_max_deg]
-    }
-    dict set r beta $beta
-    return $r
+    return [measure::NcffFit [raw::vec $plot frequency] [raw::vec $plot tl] \
+                [raw::vec $plot bet] [raw::vec $plot cmr] [join $fit_band :] $beta_at \
+                $fit_max_db $fit_max_deg]
 }
 
 # bench::Vod plot -- {t vod} of a transient plot.
