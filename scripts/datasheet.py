@@ -544,6 +544,27 @@ def model_table(run):
     return "\n".join(lines)
 
 
+def settle_table(run):
+    """Each settle run's two steps: settling time, overshoot and the largest excursion after the first entry into the band."""
+    names = ("settle_ns", "overshoot_mv", "excursion_mv")
+    lines = ["| run | settle_ns +1 V | settle_ns -1 V | overshoot_mv +1 V | overshoot_mv -1 V | excursion_mv +1 V | excursion_mv -1 V |",
+             "|---" * 7 + "|"]
+    base = run / "spec" / "settle"
+    folders = sorted(base.iterdir()) if base.exists() else []
+    if not folders:
+        missing.add(f"settle table: no runs in {rel(base)}")
+    for folder in folders:
+        cells = []
+        for name in names:
+            found = printed(folder, name)
+            if len(found) == 2:
+                cells += [fmt(found[0]), fmt(found[1])]
+            else:
+                cells += [missing.add(f"settle table: {name} at {folder.name} ({rel(folder)}/post.log)")] * 2
+        lines.append(f"| {folder.name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def layout_rows(beside):
     """Area, DRC, LVS and the block's own rows, from the report.json of each drawn cell's configuration."""
     lines = ["| cell | area (um^2) | DRC | LVS | its own rows (extracted cell alone) | run |", "|---|---|---|---|---|---|"]
@@ -672,11 +693,20 @@ def main():
         d.append("")
         d.append(model_table(run))
         d.append("")
+    d.append("## Settling, step by step")
+    d.append("")
+    d.append("Each run of the settle bench (meas/measure.tcl settle, in each run's post.log; extracted core): the "
+             "settling time to 1 mV, the overshoot past the final value, and the largest turn of the output after "
+             "its first entry into the 1 mV band, which must stay below 1 mV for the settling time not to jump "
+             "(mV; +1 V step, then -1 V):")
+    d.append("")
+    d.append(settle_table(run))
+    d.append("")
     d.append("## Open rows")
     d.append("")
     d.append("The rows of signoff/pending (not met, or not built), with the reasons given there:")
     d.append("")
-    d += [f"- `{key}`: {reason}" for key, reason in pending.items() if key.split(":")[0] in ("gainstage", "ota_schematic", "ncff_ota", "sc_cmfb")]
+    d += [f"- `{key}`: {reason}" for key, reason in pending.items()]
     d.append("")
     d.append("## Layout")
     d.append("")

@@ -68,6 +68,36 @@ models need; hand-run decks must use the same start-up file.
 renumbered the noise plots (noise2/noise3, not noise1/noise2). Fix: the deck takes the
 plot names from $curplot and `setplot previous`.
 
+## Settling margin (YR-1)
+
+Figures from `signoff sim signoff/gainstage.toml BENCH --corner C` on the extracted core.
+
+**The output branch doubled put the zero below the output pole at ff.** Common source,
+feedforward pair and dummies at twice width and current gave 21.1 / 27.9 / 30.7 ns at
+ss_hot with 1 / 1.5 / 2 pF (29.7 / 41.6 / 46.2 before), but z/p2 on the stage's loop fell
+to 0.77 at ff_cold (row model_zero_above_p2, at least 1.1): p2 doubled while z, set by
+gm1/C1 and gm2/gmf, stayed (and C1 grew by the wider common source's gate). Fix: C1 down
+and a sixth tail unit (below).
+
+**Doubling the NMOS loads with the branch cut the output CM loop to 20.1 dB at ff_hot**
+(row cm_loop_gain, at least 20): their gates load cmc2 behind the CMFB's 150 fF Cc. Fix: the
+loads kept at their size; the common source's current follows the feedforward pair's.
+
+**C1 at 2.5 pF placed the zero (z/p2 1.10-1.77) but gave 325-328 uV at ff_hot** (target
+330). Fix: a sixth tail unit (120 uA) raises gm1, so C1 could stay at 2.8 pF: 1.18-1.90,
+322 uV.
+
+**With the branch doubled the model missed the transistors at ff: 15.6 % at ff_cold and
+16.5 % at ff_hot** (row model_settle, limit 15; 4.8-11.1 % at tt and ss). At ff the stage
+settles in 12 ns on a shallow tail; the model (linear first stage, the gap's kick) arrives
+1.5-2 ns early. Replays of the model on the same parameter files with other measured
+ingredients (the sustained output slew 0.27-0.31 V/ns, a charge-sharing jump at S4, the
+loop fitted at vod = 0.5 V or 1 V, the fit's band to 1 GHz) moved the ff corners between
+-40 and +98 %, and C1 at 2.6 or 3.0 pF moved ff_cold to 34 and 40 % (the transistors there:
+9.2-12.5 ns). Fix: the branch at 1.5 times the first cut with C1 3.3 pF: model_settle
+2.5-13.2 %, settling 23.6 ns at 1.5 pF (ss_hot). C1 at 3.6 and 3.95 pF put z/p2 within 2
+at ss but the model 21 and 46 % off at ff_cold; left as it is, model_zero_near_p2 pending.
+
 ## Model
 
 Figures from `signoff sim signoff/gainstage.toml model --corner C` (extracted core).
@@ -132,6 +162,18 @@ stood in for that slower tail. Also the sustained output rate on the steps of tw
 scale (0.13-0.23 V/ns, 3-7 ns after the edge) is a third of sr_pos and sr_neg
 (0.45-0.76 V/ns, read in the first nanosecond, which is S4's charge step). Open: the loop
 fitted about the settled output, and the slew read after the charge step.
+
+**The tanh first stage on the scaled branch: 19-50 % (tt 21.1, ss_hot 19.2, ss_cold 34.7,
+ff_cold 37.6, ff_hot 49.8).** Its v1 lags (the output reaches its final value while v1 is
+still 20-30 % short), which leaves the fitted doublet's slow root (2.5 ns at ff_hot) in the
+tail; with the linear first stage the same files give 4.8-16.5 %. Fix: the first stage is
+linear again and V_L is printed only (vl_mv); the gap's kick stays.
+
+**A hand-run copy of the model bench's transient gave 16.8 ns at ff_hot against signoff's
+12.0 ns.** Run from the project's root, ngspice read no start-up file (signoff writes one in
+each run folder with `set ngbehavior=hsa`, which the extracted netlist's scale needs), so it
+simulated another circuit; in signoff's own folder reltol 1e-4 moves the figure by 0.04 ns.
+Fix: scratch runs of a bench's deck in its run folder only.
 
 ## Load sweep and datasheet
 
@@ -309,9 +351,28 @@ moves by at most 0.004 mV at the five corners and on five samples at tt and ff_h
 cm_out_mv lies within 0.23 mV of reltol 1e-5 where the old deck was up to 1.56 mV off (at
 ss_cold and ff_cold reltol 1e-6 moves it 0.025 mV more; 3e-5 would cost 1.7 times the time).
 
+**The CMFB cell held by a loop of the output loads alone read 23-27 mV** (cmfb_law; the
+cell alone 20.0 mV at ff_hot). Two loads on ctl against a bench PMOS source mirrored from a
+replica at vbref: the loop closes only through the loads' gm into 1 pF, not through the
+common source as in the stage. Fix: the bench runs the cell in the whole stage (2.4-7.4 mV).
+
+**The noise bench's figure vanished ('onoise_total invalid') after the beta run was added.**
+The AC run for beta made a new current plot. Fix: the noise total read from the noise
+plot by name.
+
 ## Measurements
 
 **The raw reader accepted a file cut inside its last number** (-1.0000000000e-03 cut to
 -1.00000 read as -1 V). Fix: a last line without a line end is refused.
 
 **`--count 012` was read as octal (10).** Fix: numeric options are read as decimal.
+
+**settle::excursions took a pass through the band as the first entry.** The output crossing
+the 1 mV band on its way to a 30 mV overshoot left a sample inside it, so the "excursion
+after the first entry" read the overshoot itself (18-32 mV at ss_hot). Fix: the entry is
+the first sample inside the band after the first turn of the trace past the band in the
+step's direction; a test case passes through the band on its way up.
+
+**measure.tcl ncff failed with 'namespace "::ncff" not found'.** model/fit.tcl was sourced
+inside a procedure of the measure namespace, so its namespace landed under it. Fix: sourced
+at the global level.
