@@ -24,10 +24,10 @@ left-half-plane zero sits near the output pole; there is no Miller capacitor any
  clkdrv: phi1, phi2 (bench) -> p1e p1d p2 and complements; p2 falls late, after a
          next stage's p1e made from the same edge
 
- ncff_ota: telescopic NMOS pair (cascoded) -> o1 (C1 = 4.35 pF to vdd, S6 reset in p1)
+ ncff_ota: telescopic NMOS pair (cascoded) -> o1 (C1 = 3.3 pF to vdd, S6 reset in p1)
            -> PMOS common source -> outputs, NMOS loads on cmc2
            feedforward NMOS pair on the outputs, gates level-shifted from the inputs
-           (0.5 pF, refreshed to vff in p1); off dummies neutralise its Cgd
+           (0.7 pF, refreshed to vff in p1); off dummies neutralise its Cgd
            output CM loop: cmc2 -> sense device (a bias unit) -> diode -> first-stage
            loads, so the common source holds the output CM in the amplify phase
 ```
@@ -90,7 +90,7 @@ CM loop's gain at 1 MHz 23.6 dB (>= 20, ff_hot); output CM at period 8 after the
 (<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead band 1.96 kOhm (ss_cold); clock margins 0.68
 and 1.01 ns; the NCFF zero over the output pole, fitted to the stage's own loop, 1.62-2.60:
 at least 1.1 is met, at most 2 misses at tt and ss (2.60 at ss_hot, pending). Three planted
-faults are caught: p2_delay_minimum (handoff_margin), inn_over_outn (layout, gain_error)
+faults are caught: p2_delay_minimum (handoff_margin), inputs_swapped (layout, function)
 and c1_doubled (model_zero_above_p2).
 
 The drawn cells alone (their own configurations, same run): ncff_ota passes DRC, LVS and
@@ -180,14 +180,15 @@ single bench can be run while designing with `signoff sim signoff/gainstage.toml
 ## Layout of the repository
 
 - `spice/` cells and the stage; `benches/` plain ngspice decks (stage, settle, gain,
-  loop, noise, psrr, offset, current; the OTA, CMFB, switch and clock-driver block
-  benches; shared sources in `clocked.inc`, the next stage's sampler in
+  loop, noise, psrr, offset, current; the OTA (its devices in `ota.sp`, its gain on the
+  stage's own load in `ota_loaded.sp` and `ota_ext.sp`), CMFB (the cell in the stage),
+  switch and clock-driver block benches; shared sources in `clocked.inc`, the next stage's sampler in
   `next_stage.inc`, the held-amplify fixtures in `held_p2.inc`)
 - `layout/` the Magic Tcl scripts of the drawn cells; `scripts/layout.sh` runs them,
   `scripts/layout_png.py` makes the pictures in `doc/`
 - `tests/faults/` the planted faults (patches applied by signoff to a copy)
-- `meas/` Tcl measurements (raw-file reader, settling, gain, output common mode at the
-  hand-off, doublet) used by the benches' post scripts; `tests/` their tcltest suite,
+- `meas/` Tcl measurements (raw-file reader, settling with overshoot and excursion, gain,
+  output common mode at the hand-off, doublet, the NCFF fit of a held loop) used by the benches' post scripts; `tests/` their tcltest suite,
   inputs in `tests/cases/`
 - `model/` the real-number SystemVerilog model (`gainstage.sv`), its Icarus bench
   (`settle_tb.sv`), the NCFF fit (`fit.tcl`) and the model bench (`bench.tcl`, `make model`)
