@@ -6,7 +6,8 @@ test or run that covers it. The findings come from four readings: DR-1 to DR-13,
 of the plan before any circuit (design-review.md, beside the specification); case 1 of the
 second review, from reading the plan again; LR-1 to LR-8, the review of the first landed
 stage (schematic, every block as transistors); XR-1 to XR-4, the review of the stage with
-ncff_ota and sc_cmfb drawn and extracted.
+ncff_ota and sc_cmfb drawn and extracted; YR-1 to YR-4, the review of the repaired CM loop,
+the model and the load sweep.
 
 Severity:
 
@@ -152,8 +153,11 @@ A fix or covering run still to come reads **open**, with what the finding needs.
      - ``layout/ncff_ota.tcl`` and ``layout/sc_cmfb.tcl`` (``make layout``);
        ``signoff/gainstage.toml`` gives both cells their layout key, so every bench of the
        stage runs on their extracted netlists and fails if a layout is missing; the planted
-       layout fault inn_over_outn (12 fF from inn to outn) must fail gain_error.
-     - signoff run (extracted core), with the fault inn_over_outn. The first extraction
+       layout fault inn_over_outn (12 fF from inn to outn) failed gain_error until the
+       output branch was scaled (YR-1), after which its plate brought gain_error to 0.34 %
+       only (limit 0.4 %); the layout fault is now inputs_swapped (the OTA's input labels
+       exchanged), which must fail function.
+     - signoff run (extracted core), with the layout fault. The first extraction
        showed a 4.8 mV input offset from the clock tracks, mended in the layout
        (``doc/failures.md``). ``make pex SIM=settle`` runs one bench on the extracted core.
    * - LR-1
@@ -312,3 +316,57 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        from the DM, A0 79.6 dB, f_u 210 MHz, f_p2 23.7 MHz (misses its 30 MHz:
        ``signoff/pending``, ota_fp2); nominal held decks -55 to -62 dB at the lock corners;
        psrr's 150 mismatch samples all pass the check (signoff run).
+   * - YR-1
+     - Settle bench at ss_hot, 1 pF: overshoot 35 / 52 mV, then an undershoot of -0.50 /
+       -0.65 mV at 36 ns; 29.7 ns is the first entry into the band and 0.35 mV more would
+       make it 36 ns. 1.5 pF 41.6 ns, 2 pF 45.2 / 46.2 ns: the NCFF doublet weakly damped
+       (f_p2 10.6 MHz, f_z 27.6 MHz on the stage's loop at ss_hot), with 1.17 of 3 mA used.
+     - high
+     - The output branch (common source, feedforward pair, its dummies, the level shift)
+       at 1.5 times the first cut; C1 3.3 pF and a sixth tail unit place the zero on the
+       stage's loop (z/p2 1.44-2.32). Twice the first cut met every settling target but
+       left the model 16 % off at ff (``doc/failures.md``). New row settle_1p5pf (the
+       settle bench at 1.5 pF, 40 ns, every corner, gating). The settle measure prints each
+       step's overshoot and the largest turn after its first entry into the band
+       (``settle::excursions``, tcltest cases); the datasheet lists both. The noise bench
+       takes the top-plate parasitic from the stage's own beta (0.30 pF at ff_hot).
+       model_zero_near_p2 misses at ss and tt (2.11-2.32) and stays pending with its
+       attempts.
+     - Signoff run (clean clone): @SETTLE@
+   * - YR-2
+     - Model at tt: 9.4 % overshoot against the transistors' 2.2-3.7 %; settle_err_pct
+       14.0 % against 15 %; 8 of 40 load-sweep points over 15 %: the first stage integrates
+       the whole error linearly while the pair steers its whole tail.
+     - medium
+     - Built as asked: A1 V_L tanh(e/V_L), V_L = I_tail/gm1 of the input pair found by
+       connection in the extracted core (0.10-0.13 V), with tcltest cases, and the
+       non-overlap gap's kick (kick, tkick from the transient). On the first cut it gave
+       tt 3.3 %, ss_hot 0.5 % but ss_cold 16.3 %, ff_cold 19.8 %; on the scaled branch
+       19-50 %: the lagging v1 exposes the fitted doublet's slow root. The first stage is
+       linear again (V_L printed as vl_mv); the kick stays. The 5 % aim is not met
+       (``signoff/pending``, model-target).
+     - Row model_settle, signoff run: @MODEL@; ``make sweep-load``: @SWEEP@
+   * - YR-3
+     - signoff/pending's reason for ota_fp2 ("the pole is not the limit of the stage") is
+       false: the OTA bench loads the OTA with an ideal cload + 0.67 pF and reads f_p2
+       17.8 MHz at ss_hot where the stage's loop has 10.6 MHz.
+     - medium
+     - ``benches/ota_loaded.sp`` (schematic, ``signoff/ota_schematic.toml``) and
+       ``benches/ota_ext.sp`` (extracted OTA, ``signoff/ncff_ota.toml``): A = T/beta of the
+       stage held in p2, the OTA loaded by S4, Cf, S5, the CMFB's Cc, the next stage and
+       the top plates, fitted by the model bench's NCFF fit (``measure.tcl ncff``, tcltest
+       cases on a generated loop); ota_zero_placement, ota_fp2 and ota_fu read it.
+       ``benches/ota.sp`` keeps the signs and saturation margins. The pending reasons
+       rewritten.
+     - At ss_hot f_p2 20.06 MHz (ota_loaded, schematic) against 20.06 MHz on the stage's
+       loop (model bench, ``--schematic``), 18.90 against 18.84 extracted, on the doubled
+       branch; signoff run: @OTA@
+   * - YR-4
+     - Clean-clone ``.ci/run``: 1954 s; the offset bench's 155 transients of about 52 s
+       each were 69 % of the sign-off's CPU.
+     - low
+     - Offset bench: reltol 1e-4 with the step left to the clock edges, 9 periods (vos read
+       in periods 6-8), only the nodes read: 18.8 s a run at tt against 40.1 s; vos_mv
+       within 0.005 mV of the old deck, cm_out_mv nearer the converged value
+       (``doc/failures.md``).
+     - @CI@

@@ -98,6 +98,12 @@ loop fitted at vod = 0.5 V or 1 V, the fit's band to 1 GHz) moved the ff corners
 2.5-13.2 %, settling 23.6 ns at 1.5 pF (ss_hot). C1 at 3.6 and 3.95 pF put z/p2 within 2
 at ss but the model 21 and 46 % off at ff_cold; left as it is, model_zero_near_p2 pending.
 
+**The planted layout fault inn_over_outn was no longer caught after the output branch was
+scaled.** Its inn plate over the n-side output rows brought gain_error to 0.17-0.34 % (the
+stage alone 0.001-0.084 %), inside the row's 0.4 %: the row leaves room for about 5 fF from
+inn to outn. Fix: the layout fault is inputs_swapped, the OTA's input labels exchanged in
+the layout script (function 2795 mV at tt).
+
 ## Model
 
 Figures from `signoff sim signoff/gainstage.toml model --corner C` (extracted core).
