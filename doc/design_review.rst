@@ -332,7 +332,14 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        takes the top-plate parasitic from the stage's own beta (0.30 pF at ff_hot).
        model_zero_near_p2 misses at ss and tt (2.11-2.32) and stays pending with its
        attempts.
-     - Signoff run (clean clone): @SETTLE@
+     - Signoff run on a clean clone (extracted core): settle 14.8-24.2 ns (ss_cold), row
+       settle_1p5pf 16.0-27.8 ns, the doubled-load stretch row met (33.4 ns at ss_hot),
+       settle_30ns met (24.2 ns); current 1.40 mA at tt; noise 319 uV (ff_hot); every
+       binding row met. Read on the settle runs' waveforms (datasheet, "Settling, step by
+       step"): at 1 pF the largest turn after the first entry is 0.04-0.43 mV; at 1.5 pF
+       it reaches 0.89 mV (ss_hot) and 0.94 mV (tt), so at 1.5 pF the settling time again
+       sits next to a 1 mV undershoot; at 2 pF it has jumped past one (1.3-1.7 mV at tt
+       and ss_hot).
    * - YR-2
      - Model at tt: 9.4 % overshoot against the transistors' 2.2-3.7 %; settle_err_pct
        14.0 % against 15 %; 8 of 40 load-sweep points over 15 %: the first stage integrates
@@ -345,7 +352,9 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        19-50 %: the lagging v1 exposes the fitted doublet's slow root. The first stage is
        linear again (V_L printed as vl_mv); the kick stays. The 5 % aim is not met
        (``signoff/pending``, model-target).
-     - Row model_settle, signoff run: @MODEL@; ``make sweep-load``: @SWEEP@
+     - Row model_settle, signoff run on a clean clone: 2.5-13.2 % (ff_cold the worst);
+       ``tests/model.test`` (the kick's known answer on a slow first stage); the tanh form's
+       figures in ``doc/failures.md``; ``make sweep-load``: ``doc/sweep-load.md``.
    * - YR-3
      - signoff/pending's reason for ota_fp2 ("the pole is not the limit of the stage") is
        false: the OTA bench loads the OTA with an ideal cload + 0.67 pF and reads f_p2
@@ -360,7 +369,9 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        rewritten.
      - At ss_hot f_p2 20.06 MHz (ota_loaded, schematic) against 20.06 MHz on the stage's
        loop (model bench, ``--schematic``), 18.90 against 18.84 extracted, on the doubled
-       branch; signoff run: @OTA@
+       branch; signoff run on a clean clone (schematic, the scaled branch): f_p2 16.2 MHz
+       at ss_hot, 17.8 ss_cold, 27.7 tt (pending), z/p2 1.43-2.17 (pending above 2),
+       f_u 223-365 MHz; ``signoff/ncff_ota.toml`` (extracted): f_u 192-333 MHz.
    * - YR-4
      - Clean-clone ``.ci/run``: 1954 s; the offset bench's 155 transients of about 52 s
        each were 69 % of the sign-off's CPU.
@@ -369,4 +380,7 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        in periods 6-8), only the nodes read: 18.8 s a run at tt against 40.1 s; vos_mv
        within 0.005 mV of the old deck, cm_out_mv nearer the converged value
        (``doc/failures.md``).
-     - @CI@
+     - Clean-clone ``.ci/run`` at bc86ced: green in 1729 s, while ``make sweep-load`` ran
+       beside it on four of the eight cores; the gainstage configuration's spec check took
+       1245 s there and 814 s in a clean-clone run with the machine to itself (spec 814 s,
+       faults 389 s), against 1358 s before.

@@ -44,7 +44,7 @@ The core is drawn by one Magic Tcl script a cell, from the kit's device generato
 
 | cell | script | size | picture |
 |---|---|---|---|
-| ncff_ota (with its S6 and refresh switches, C1, the level-shift capacitors and the output CM loop's sense device and diode) | `layout/ncff_ota.tcl` | 19,608 um^2 | `doc/ncff_ota_layout.png` |
+| ncff_ota (with its S6 and refresh switches, C1, the level-shift capacitors and the output CM loop's sense device and diode) | `layout/ncff_ota.tcl` | 18,788 um^2 | `doc/ncff_ota_layout.png` |
 | sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,804 um^2 | `doc/sc_cmfb_layout.png` |
 
 Each has a configuration of kind analog (`signoff/ncff_ota.toml`, `signoff/sc_cmfb.toml`:
@@ -57,58 +57,62 @@ printed in the run named under Results.
 
 ## Results
 
-Figures from `.ci/run` (`make test`) on a clean clone at commit c5eddf7, run `signoff run
+Figures from `.ci/run` (`make test`) on a clean clone at commit bc86ced, run `signoff run
 signoff/gainstage.toml` at the five corners of the specification's lock (tt; ss 1.62 V at 0
 and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted** ncff_ota and sc_cmfb (drawn
 by `make layout`, capacitance extracted by Magic), with bias, clkdrv, caparray and the
 stage's switches from their schematics (signoff's table words this "on the schematic",
 since some cells have no layout); the model row compares the **model** with those
 transistors. The worst corner is named. `doc/datasheet.md` (made by `make datasheet` from
-the same run) has every row with its range and plots.
+the same run) has every row with its range, each settle run's overshoot and excursion, and
+plots.
 
 | row | limit | worst figure (extracted core) | corner |
 |---|---|---|---|
-| function at typical: worst held output error of 12 samples | <= 5 mV | 1.90 mV | tt |
-| function at every corner | <= 5 mV | 2.93 mV | ff_hot |
-| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 29.7 ns | ss_hot |
-| gain error | <= 0.4 % | 0.181 % | ff_hot |
-| phase margin, differential | >= 55 deg | 75.1 deg | tt |
-| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 87.5 deg | ff_cold |
-| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 317 uV | ff_hot |
-| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 49.7 dB | ss_hot |
-| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.54 mV | ff_hot |
-| supply current | <= 3 mA | 1.17 mA | tt |
-| model against transistors, settling (model) | <= 15 % | 14.0 % (3.3-14.0) | tt |
-| stretch: settling in 30 ns | <= 30 ns | 29.7 ns | ss_hot |
-| stretch: settling with 2 pF loads | <= 40 ns | 46.2 ns (missed) | ss_hot |
+| function at typical: worst held output error of 12 samples | <= 5 mV | 1.04 mV | tt |
+| function at every corner | <= 5 mV | 2.02 mV | ff_hot |
+| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 24.2 ns | ss_cold |
+| gain error | <= 0.4 % | 0.084 % | ss_hot |
+| phase margin, differential | >= 55 deg | 77.7 deg | tt |
+| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 77.2 deg | tt |
+| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 319 uV | ff_hot |
+| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 53.7 dB | ss_hot |
+| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.43 mV | ff_hot |
+| supply current | <= 3 mA | 1.40 mA | tt |
+| model against transistors, settling (model) | <= 15 % | 13.2 % (2.5-13.2) | ff_cold |
+| stretch: settling in 30 ns | <= 30 ns | 24.2 ns | ss_cold |
+| stretch: settling with 2 pF loads | <= 40 ns | 33.4 ns | ss_hot |
 
-Project rows in the same run (extracted core): output common mode where the next stage
-samples it (0.5 ns before phi2 falls, periods 6-17) 5.2 mV (limit +-20, ff_hot); the output
-CM loop's gain at 1 MHz 23.6 dB (>= 20, ff_hot); output CM at period 8 after the ramp 7.9 mV
-(+-10, ss_cold) and on 60 mismatch samples 13.4 mV (+-30, ss_cold); top-plate residue
-0.044 mV (0.25, ss_cold); hand-off margin 0.38 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.7 ns
-(<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead band 1.96 kOhm (ss_cold); clock margins 0.68
-and 1.01 ns; the NCFF zero over the output pole, fitted to the stage's own loop, 1.62-2.60:
-at least 1.1 is met, at most 2 misses at tt and ss (2.60 at ss_hot, pending). Three planted
-faults are caught: p2_delay_minimum (handoff_margin), inputs_swapped (layout, function)
-and c1_doubled (model_zero_above_p2).
+Project rows in the same run (extracted core): settling with 1.5 pF loads 27.8 ns (<= 40,
+ss_cold); output common mode where the next stage samples it (0.5 ns before phi2 falls,
+periods 6-17) 5.0 mV (limit +-20, ff_hot); the output CM loop's gain at 1 MHz 25.3 dB (>= 20,
+ff_hot); output CM at period 8 after the ramp 8.3 mV (+-10, ss_hot) and on 60 mismatch
+samples 13.0 mV (+-30, ss_hot); top-plate residue 0.061 mV (0.25, ss_cold); hand-off margin
+0.38 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.7 ns (<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead
+band 1.96 kOhm (ss_cold); clock margins 0.68 and 1.01 ns; the NCFF zero over the output
+pole, fitted to the stage's own loop, 1.44-2.32: at least 1.1 is met, at most 2 misses at
+tt and ss (2.32 at ss_hot, pending). Three planted faults are caught: p2_delay_minimum
+(handoff_margin), inputs_swapped (layout, function) and c1_doubled (model_zero_above_p2).
+The largest turn of the output after its first entry into the 1 mV band is 0.04-0.43 mV at
+1 pF; at 1.5 pF it reaches 0.94 mV (tt), so there the settling time sits next to a
+1 mV undershoot.
 
 The drawn cells alone (their own configurations, same run): ncff_ota passes DRC, LVS and
-its row (f_u 175-285 MHz extracted, limit 150 MHz); sc_cmfb passes DRC and LVS, and its law
-row misses (20.0 mV at ff_hot, limit 5 mV: its dummies null the charge in the stage, where
-the loop holds ctl; pending). The OTA's design rows on its schematic
-(`signoff/ota_schematic.toml`): zero placement z/p2 1.21-1.96 (1.1-2), f_u 206-319 MHz,
-saturation margins at ss_cold 81-596 mV; f_p2 17.8 MHz at ss_hot misses its 30 MHz
-(pending).
+its row (f_u 192-333 MHz extracted on the stage's load, limit 150 MHz; 18,788 um^2);
+sc_cmfb passes DRC and LVS, and its law row, with the cell in the stage, misses (6.8 mV at
+ss_cold, limit 5 mV; pending). The OTA's design rows on its schematic
+(`signoff/ota_schematic.toml`), its gain read on the stage's own load: f_u 223-365 MHz,
+saturation margins at ss_cold 86-591 mV; f_p2 16.2 MHz at ss_hot misses its 30 MHz and the
+zero placement z/p2 1.43-2.17 misses its 2 at ss and tt (pending).
 
 The load (`make sweep-load`, `doc/sweep-load.md`, extracted core, transistors and model at
-0.5-5 pF): 40 ns holds at every corner up to 1 pF of next-stage sampling capacitance per
-side and breaks at 1.5 pF at ss_hot (41.6 ns).
+0.5-5 pF, run at bc86ced): 40 ns holds at every corner up to 2.5 pF of next-stage sampling
+capacitance per side and breaks at 3 pF at ss_cold (40.7 ns); the model is more than 15 %
+off the transistors at 17 of the 40 points (none at 1 pF, where the row judges it).
 
 Crossings of the ranges that the lock does not hold (sf, fs, ss and ff at both supplies
 and passive corners, tt at 1.62 V) are in `doc/corners-extra.md`, from the schematic
-(`make corners-extra` at d41d1ca): function at most 1.57 mV, settling at most 34.6 ns,
-noise at most 333 uV and the hand-off common mode at most 6.6 mV at every crossing.
+(`make corners-extra` at d41d1ca, on the first-cut output branch; not made again since).
 Everything not met or not built is listed with its figure and reason in `signoff/pending`.
 
 ## Set-up
