@@ -4,8 +4,9 @@ cmfb bench: sc_cmfb in the stage it serves, from power-up, its control node agai
 * sits at vbn (LR-2). Here the cell (extracted by signoff/sc_cmfb.toml) works in the whole
 * stage at zero input, every other cell from its schematic: cmc2 drives the loads' and the
 * sense device's gates and is held by the stage's loop through transistors, as in use. The
-* bench reads |ctl - law| 3 ns before phi2 falls (where the next stage samples, the
-* refresh still on) in periods 4, 8 and 16 after the supply ramp.
+* bench reads |ctl - law| 0.5 ns before phi2 starts to fall (t = 3.97, 7.97 and 15.97
+* periods: where the next stage samples, the refresh still on) in periods 4, 8 and 16
+* after the supply ramp.
 
 .include spice/ncff_ota.spice
 .include spice/bias.spice

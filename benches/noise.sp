@@ -15,11 +15,8 @@ vct ct 0 dc 0 ac 1
 xct1 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xct2 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xct3 ct 0 sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
-* beta: the outputs driven through 1 F after the noise run (1e-18 F until then)
-vbdp bdp 0 dc 0 ac 0
-cbdp bdp voutp 1e-18
-vbdn bdn 0 dc 0 ac 0
-cbdn bdn voutn 1e-18
+* beta: the outputs driven through 1 F after the noise run
+.include benches/beta_drive.inc
 
 .control
 let tkel = v(tk) + 273.15

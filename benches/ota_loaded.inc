@@ -6,14 +6,12 @@
 * T, beta and the output CM over the DM go to ota_loaded.raw; the bench's post command
 * fits T/beta to the NCFF form, A = G/((1 + s/p1)(1 + s/p2)) + Af/(1 + s/p2) (Thandri and
 * Silva-Martinez, section II), as the model bench fits the stage's loop (meas/measure.tcl
-* ncff). Included after the cells and spice/gainstage.spice by ota_loaded.sp and ota_ext.sp.
+* ncff). Included after the cells and spice/gainstage.spice by ota_loaded.sp, ota_ext.sp and the
+* model bench (model/bench.tcl), which sets vodt after it.
 
 .include benches/held_p2.inc
-* beta: the outputs driven through 1 F in the last run only (1e-18 F until then)
-vbdp bdp 0 dc 0 ac 0
-cbdp bdp voutp 1e-18
-vbdn bdn 0 dc 0 ac 0
-cbdn bdn voutn 1e-18
+* beta: the outputs driven through 1 F in the last run only
+.include benches/beta_drive.inc
 
 .control
 * ---- T ----

@@ -7,7 +7,8 @@ of the plan before any circuit (design-review.md, beside the specification); cas
 second review, from reading the plan again; LR-1 to LR-8, the review of the first landed
 stage (schematic, every block as transistors); XR-1 to XR-4, the review of the stage with
 ncff_ota and sc_cmfb drawn and extracted; YR-1 to YR-4, the review of the repaired CM loop,
-the model and the load sweep.
+the model and the load sweep; ZR-1 to ZR-4, the review of the scaled output branch, the
+loaded OTA bench and the model.
 
 Severity:
 
@@ -384,3 +385,77 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        beside it on four of the eight cores; the gainstage configuration's spec check took
        1245 s there and 814 s in a clean-clone run with the machine to itself (spec 814 s,
        faults 389 s), against 1358 s before.
+   * - ZR-1
+     - The model agrees at 1 pF only where its trend crosses the transistors': 28.4 % at
+       2.5 pF ss_cold, 35.0 % at ff_cold, and another trace shape (ss_cold, 1 pF:
+       transistors -3.3, +15.3, +1.09 mV at 10, 15, 24 ns, the model +32.8, +8.0,
+       +0.43 mV); A(s) fitted at vod = 0 while the tail lives about the settled +-1 V.
+     - high
+     - **Open.** ``benches/held_p2.inc`` takes a vod target (``vodt``, 0 unless a deck sets
+       it after the include; its operating-point check reads ``|vod - vodt|``; off zero its
+       conditioning check holds the CM 40 dB under the DM to 1 MHz and under the DM above).
+       The model bench reads each step's final value, fits the held loop there as well
+       (started from the zero point's nodes), prints those fits and the error table of both
+       steps, transistors and model, at 10-30 ns. Tried and taken back (``doc/failures.md``,
+       Model): the model's coefficients straight lines in vo between the three fits
+       (111-132 % at ff at 1 pF); the slew read after S4's charge step; that slew with a
+       tanh first stage; a jump of the output at the start of p2 from S4's and the next
+       stage's charge sharing (ff_hot within 15 % only with ff_cold at 28-34 %). A small
+       step on the loop held at +1 V decays in 3.4 ns where the transistors' tail takes
+       about 7 ns: the tail comes from common-mode and bias states (o1 CM, cmc1, vbc, vbp)
+       that the unequal output branches turn into differential error, and at ff_hot from
+       the order of the steps (the first after idle is the slow one). The model keeps the
+       vod = 0 fit. Row ``model_settle_2p5pf`` (2.5 pF, every corner) on
+       ``signoff/pending``, with model-target.
+     - @ZR1RUN@
+   * - ZR-2
+     - C1 3.3 pF leaves z/p2 2.32 (ss_hot), 2.21 (ss_cold), 2.11 (tt) on the stage's loop; at
+       1.5 pF the step turns back by +0.89 mV at 28 ns after entering the band (ss_hot), at
+       2 pF it leaves it (+1.66 mV at 30 ns, 33.4 ns). C1 3.95 pF had met the window and was
+       dropped because the model then missed by 46 % at ff_cold.
+     - medium
+     - **Open.** Placed for the circuit, C1 4.1 pF (with the repaired bias of ZR-3) puts
+       z/p2 at 1.15 (ff_cold) to 1.90 (ss_hot) on the stage's held loop, extracted, and
+       1.14-1.77 on the schematic; the largest turn after the first entry at 1.5 pF is
+       0.39 mV; every other row of the stage is met. It moves the locked model_settle row
+       to 28.7 % at ff_hot (the transistors' first step after idle 17.3 ns, the next 12.4;
+       the model 12.3 / 12.1), and a row once met may not be missed, so C1 stays at 3.3 pF
+       until the model follows the transistors at ff (ZR-1). New row excursion_1p5pf (the
+       turn after the first entry at 1.5 pF at most 0.5 mV, every corner) on
+       ``signoff/pending`` with model_zero_near_p2 and ota_zero_placement. The NCFF fit
+       returns the lower pole as p1: near z = p2 it had returned them exchanged (f_p2
+       0.12 MHz at ff_cold; tcltest model-3.5).
+     - ``signoff sim`` of the settle, model, noise, current and loaded OTA benches at the
+       five corners with C1 4.1 pF and the repaired bias (``doc/failures.md``, Bias and
+       zero placement); @ZR2RUN@
+   * - ZR-3
+     - Bias at ss, 0 C, 1.62 V: leg H's xph1 at Vsd 0.124 V against Vdsat 0.273 V, 18.0 of
+       its 20 uA, vbc following vdd.
+     - medium
+     - **Open.** The bias bench (``benches/bias.sp``, the cell fed as in the stage, each
+       MOSFET's |Vds| - |Vdsat|) and row bias_sat (the least margin at least 50 mV, every
+       corner) show every self-cascode's lower device in triode too (-144 to -149 mV at
+       ss_cold) and leg D's sink cascode (-261 mV); -298 mV at ss_hot. A repair (one PMOS a
+       leg, unit w=48 l=1; vbp from a narrow PMOS diode with no sink cascode; vbc's diode
+       w=0.5 l=1.2) meets the row (81.5 mV) and every other row of the stage, with the OTA's
+       margins at ss_cold 103-136 mV, but moves the locked model_settle row to 16.9 % at
+       ff_cold (15.7 % with vbc and vbp kept near today's): not in the netlist until the
+       model follows the transistors at ff. bias_sat on ``signoff/pending``.
+     - ``signoff sim signoff/gainstage.toml bias`` at the five corners, the cell as it
+       stands: @ZR3RUN@; the repairs' figures in ``doc/failures.md`` (Bias and zero
+       placement).
+   * - ZR-4
+     - ``benches/cmfb.sp``'s header said 3 ns before phi2 falls where the code reads 0.5 ns;
+       ``model/bench.tcl`` wrote out the same Tian probe deck as
+       ``benches/ota_loaded.inc``; ``benches/noise.sp`` repeated the beta fixture;
+       ``doc/corners-extra.md`` was the first cut's.
+     - low
+     - The header and the cmfb_law row's words read 0.5 ns before phi2 starts to fall. The
+       model bench's AC decks include ``benches/ota_loaded.inc`` (T, beta and the CM into
+       ota_loaded.raw, renamed per point) and set vodt after it; the 1 F drive of the
+       outputs is ``benches/beta_drive.inc``, included by ``ota_loaded.inc`` and
+       ``noise.sp``. ``make corners-extra`` made again on the present circuit.
+     - ss_cold (C1 3.3 pF): loop, noise and psrr (nominal and two samples) print the same
+       figures before and after (vn_uv 274.69 uV, pm_diff 83.039 deg, psrr 65.826 dB);
+       ``signoff sim signoff/ncff_ota.toml ota_ext --corner tt``: f_u 250.8 MHz;
+       @ZR4RUN@

@@ -292,16 +292,21 @@ proc measure::Cm {path opts} {
     return [list [dict get $opts --name] [cm::worst_mv $devs [dict get $opts --count]]]
 }
 
-# measure::NcffFit fr t bet cmr band beta_at max_db max_deg -- the NCFF fit of t/|beta|:
-# fr frequencies (Hz), t and bet {re im} pairs, cmr {re im} pairs or "" (no check). Returns
-# the dict of ncff::fit with beta added. The model bench (model/bench.tcl) fits the same way.
-proc measure::NcffFit {fr t bet cmr band beta_at max_db max_deg} {
+# measure::NcffFit fr t bet cmr band beta_at max_db max_deg ?cm_to? -- the NCFF fit of
+# t/|beta|: fr frequencies (Hz), t and bet {re im} pairs, cmr {re im} pairs or "" (no check):
+# the output CM 40 dB under the DM over the band, or, with cm_to (Hz), up to cm_to and under
+# the DM above it (a loop held off vod = 0, whose halves differ by design). Returns the dict
+# of ncff::fit with beta added. The model bench (model/bench.tcl) fits the same way.
+proc measure::NcffFit {fr t bet cmr band beta_at max_db max_deg {cm_to ""}} {
     if {![namespace exists ::ncff]} {
         uplevel #0 [list source [file join $::measure_dir .. model fit.tcl]]
     }
     lassign [split $band :] flo fhi
     foreach x [list $flo $fhi $beta_at $max_db $max_deg] {
         if {![string is double -strict $x]} { error "ncff: not a number: \"$x\"" }
+    }
+    if {$cm_to ne "" && (![string is double -strict $cm_to] || !($cm_to > 0))} {
+        error "ncff: cm_to is not a positive number: \"$cm_to\""
     }
     if {!($flo < $fhi)} { error "ncff: band $band is empty" }
     set beta ""
@@ -318,9 +323,10 @@ proc measure::NcffFit {fr t bet cmr band beta_at max_db max_deg} {
         if {$f < $flo || $f > $fhi} continue
         if {$c ne ""} {
             set cdb [expr {20.0 * log10(hypot([lindex $c 0], [lindex $c 1]))}]
-            if {$cdb > -40.0} {
-                error [format "output common mode %.1f dB of the differential at %.4g Hz:\
-                    the AC solve is not to be trusted (XR-4)" $cdb $f]
+            set climit [expr {$cm_to eq "" || $f <= $cm_to ? -40.0 : 0.0}]
+            if {$cdb > $climit} {
+                error [format "output common mode %.1f dB of the differential at %.4g Hz\
+                    (limit %g dB): the AC solve is not to be trusted (XR-4)" $cdb $f $climit]
             }
         }
         lappend fs $f

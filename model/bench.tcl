@@ -1,23 +1,33 @@
 # bench.tcl - the model bench: the parameters of model/gainstage.sv from the stage at the
 # corner judged, then the model against the transistors on the settle bench's steps.
 #
-#   T(f)      return ratio at the OTA inputs, stage held in p2 (benches/held_p2.inc, Tian)
-#   beta      top plates over outputs at 1 MHz, outputs driven through 1 F
+#   vo_K      K = pos, neg: each settle step's final value (vod at the end of its phase)
+#   T(f)      return ratio at the OTA inputs, stage held in p2 at vod = vo_neg, 0, vo_pos
+#             (benches/ota_loaded.inc: benches/held_p2.inc with its vod target, Tian)
+#   beta      top plates over outputs at 1 MHz, outputs driven through 1 F (the same deck)
 #   A = T/beta ~ G/((1 + jf/p1)(1 + jf/p2)) + Af/(1 + jf/p2), 1 kHz-300 MHz (model/fit.tcl):
-#             a0 = G + Af, fp1 = p1, fp2 = p2, fz = p1 (1 + G/Af)
-#   vl        I_tail/gm1 at the held operating point: I_tail = sum |id|, gm1 = one side's
-#             sum of gm, over the MOSFETs gated by the OTA inputs; the input pair's linear
-#             range, printed (vl_mv), not a parameter of the linear first stage
+#             a0 = G + Af, fp1 = p1, fp2 = p2, fz = p1 (1 + G/Af), the model's from vod = 0;
+#             the points held at vo_neg and vo_pos printed only (a0_K_db, fp2_K_mhz,
+#             fz_K_mhz): a model on them followed the transistors worse (doc/failures.md)
+#   vl        I_tail/gm1 at the held operating point (vod = 0): I_tail = sum |id|, gm1 = one
+#             side's sum of gm, over the MOSFETs gated by the OTA inputs; the input pair's
+#             linear range, printed (vl_mv), not a parameter of the linear first stage
 #   td        bench phi2 edge to the switches' p2
 #   sr        fastest 1 ns of vod in the 10 ns after the edge, steps of twice full scale
 #   kick      e = v(xn) - v(xp) 0.25 ns before the switches' p2, over 2 vs
 #   tkick     fall of phi1 to |e| at half the kick
 #   settle_err_pct = max over both steps |t_model - t_tr|/t_tr x 100 (meas/measure.tcl settle)
+#   error table: the transistors' and the model's vod less each step's own final value at
+#             10, 15, 20, 25 and 30 ns after the phi2 edge, printed as a table; figures
+#             tr_err_30ns_mv and model_err_30ns_mv (the larger |error| of the two steps at
+#             30 ns) and err_gap_mv (the largest |model - transistors| in the table)
 #
-# Decks: model_op.sp (listing), model_ac.sp (op, loop, beta), model_tr.sp (benches/settle.inc
-# and two steps of twice full scale). Run by signoff (command of bench model) with
-# SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (drawn cells extracted), SIGNOFF_VDD,
-# SIGNOFF_VCM; prints "name = number" only when every step worked, else exits 1.
+# Decks: model_op.sp (listing), model_tr.sp (benches/settle.inc and two steps of twice full
+# scale), model_ac_zero.sp, model_ac_neg.sp, model_ac_pos.sp (benches/ota_loaded.inc at each
+# vod target; the points off zero start from the zero point's nodes). Run by signoff
+# (command of bench model) with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (drawn cells
+# extracted), SIGNOFF_VDD, SIGNOFF_VCM; prints "name = number" only when every step worked,
+# else exits 1.
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -31,6 +41,15 @@ namespace eval bench {
     variable phases {1.04e-6:1.249e-6:+ 1.292e-6:1.501e-6:-}
     # the steps of twice full scale that model_tr.sp adds
     variable od_phases {1.55e-6:1.6e-6:+ 1.65e-6:1.7e-6:-}
+    # the held points (the model uses zero; neg and pos are printed)
+    variable points {neg zero pos}
+    # off vod = 0 the output CM must stay 40 dB under the DM up to here, and under the DM above
+    # (the halves differ by design there: -39 dB at 9 MHz at ff_cold, 2.5 pF)
+    variable cm_to 1e6
+    # the zero point's nodes that start the points off zero (.nodeset), outputs moved by vod/2
+    variable start_nodes {voutp voutn o1p o1n cmc1 cmc2 xp xn gfp gfn vff vbn vbc vbp}
+    # the error table: ns after the phi2 edge
+    variable err_at {10 15 20 25 30}
     # the fit's band (Hz) and where beta is read
     variable fit_band {1e3 3e8}
     variable beta_at 1e6
@@ -162,64 +181,73 @@ proc bench::Vl {log pair} {
     return [list [expr {$itail / $gm1}] $itail $gm1]
 }
 
-proc bench::AcDeck {root header netlist pair} {
+# bench::AcDeck root header netlist pair vodt nodes -- benches/ota_loaded.inc (T, beta and
+# the output CM into ota_loaded.raw) with the held output at vodt; nodes: {name volts ...}
+# to start the operating point from ("" for none); prints the input pair's id and gm and the
+# start nodes at the operating point.
+proc bench::AcDeck {root header netlist pair vodt nodes} {
+    variable start_nodes
     set prints {}
     foreach n [concat {*}$pair] {
         append prints "print @$n\[id\] @$n\[gm\]\n"
     }
-    return [string map [list @H@ $header @N@ $netlist @R@ $root @P@ $prints] {model bench: the stage held in the amplify phase, differential loop and feedback factor
+    append prints "print [join [lmap n $start_nodes { string cat v( $n ) }] { }]\n"
+    set ns ""
+    if {[llength $nodes]} {
+        set ns ".nodeset"
+        foreach {n x} $nodes { append ns [format " v(%s)=%.9g" $n $x] }
+        append ns \n
+    }
+    return [string map [list @H@ $header @N@ $netlist @R@ $root @P@ $prints @V@ [format %.9g $vodt] \
+                            @S@ $ns] {model bench: the stage held in the amplify phase at vod = @V@ V, loop and feedback factor
 .include @H@
 .include @N@
 .include @R@/spice/gainstage.spice
-.include @R@/benches/held_p2.inc
-* beta: the outputs driven through 1 F, in the last run only
-vbdp bdp 0 dc 0 ac 0
-cbdp bdp voutp 1e-18
-vbdn bdn 0 dc 0 ac 0
-cbdn bdn voutn 1e-18
-
+.include @R@/benches/ota_loaded.inc
+.param vodt=@V@
+@S@
 .control
-* the input pair at the held operating point (V_L)
-op
-@P@* Tian, differential: probes at +-1/2 V, then +-1 A (as benches/loop.sp)
-alter vprp acmag=0.5
-alter vprn acmag=0.5
-alter vprn acphase=180
-ac dec 20 1k 1g
-let a1 = (i(vprp) - i(vprn))/2
-let b1 = v(xpo) - v(xno)
-* output common mode against the differential output: near it, the solve is suspect
-let cm1 = 0.5*(v(voutp) + v(voutn))/(v(voutp) - v(voutn))
-set pv = $curplot
-alter vprp acmag=0
-alter vprn acmag=0
-alter iprp acmag=1
-alter iprn acmag=1
-alter iprn acphase=180
-ac dec 20 1k 1g
-let c1 = (i(vprp) - i(vprn))/2
-let d1 = v(xpo) - v(xno)
-let td = -1/(1 - 1/(2*({$pv}.a1*d1 - {$pv}.b1*c1) + {$pv}.b1 + c1))
-set pt = $curplot
-alter iprp acmag=0
-alter iprn acmag=0
-alter iprn acphase=0
-alter vprn acphase=0
-* beta: top plates over outputs, the OTA's inputs in place
-alter cbdp = 1
-alter cbdn = 1
-alter vbdp acmag=0.5
-alter vbdn acmag=0.5
-alter vbdn acphase=180
-ac dec 20 1k 1g
-let bet = (v(xp) - v(xn))/(v(voutp) - v(voutn))
-let tl = {$pt}.td
-let cmr = {$pv}.cm1
-set filetype=ascii
-write model_ac.raw tl bet cmr
-.endc
+* the held operating point: the input pair (V_L) and the nodes that start the other points
+setplot $heldop
+@P@.endc
 .end
 }]
+}
+
+# bench::OpNodes log names -- {name volts ...} of "v(name) = x" lines of an ngspice log, each
+# name exactly once.
+proc bench::OpNodes {log names} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set got [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> n x]} {
+            if {$n ni $names} continue
+            if {[dict exists $got $n]} { error "v($n) printed twice in $log" }
+            if {![string is double -strict $x] || $x != $x} { error "v($n) is not a number: \"$x\"" }
+            dict set got $n $x
+        }
+    }
+    set out {}
+    foreach n $names {
+        if {![dict exists $got $n]} { error "no v($n) in $log" }
+        lappend out $n [dict get $got $n]
+    }
+    return $out
+}
+
+# bench::StartNodes nodes vodt -- the zero point's nodes with the outputs moved to +-vodt/2
+proc bench::StartNodes {nodes vodt} {
+    set out {}
+    foreach {n x} $nodes {
+        switch -- $n {
+            voutp { set x [expr {$x + $vodt / 2.0}] }
+            voutn { set x [expr {$x - $vodt / 2.0}] }
+        }
+        lappend out $n $x
+    }
+    return $out
 }
 
 proc bench::TrDeck {root header netlist} {
@@ -257,9 +285,9 @@ write model_tr.raw v(voutp) v(voutn) v(phi2) v(phi1) v(vinp) v(vinn) v(xdut.xcor
 }]
 }
 
-# bench::Fit raw -- beta and the NCFF fit of T/beta; returns a dict (see ncff::fit) with
-# beta added.
-proc bench::Fit {raw} {
+# bench::Fit raw ?cm_to? -- beta and the NCFF fit of T/beta; returns a dict (see ncff::fit)
+# with beta added. cm_to: see measure::NcffFit (points held off vod = 0).
+proc bench::Fit {raw {cm_to ""}} {
     variable fit_band
     variable beta_at
     variable fit_max_db
@@ -267,7 +295,120 @@ proc bench::Fit {raw} {
     set plot [raw::plot [raw::read $raw] AC*]
     return [measure::NcffFit [raw::vec $plot frequency] [raw::vec $plot tl] \
                 [raw::vec $plot bet] [raw::vec $plot cmr] [join $fit_band :] $beta_at \
-                $fit_max_db $fit_max_deg]
+                $fit_max_db $fit_max_deg $cm_to]
+}
+
+# bench::Worst fits key -- the largest |value| of key over a list of fit dicts
+proc bench::Worst {fits key} {
+    set w ""
+    foreach r $fits {
+        set x [expr {abs([dict get $r $key])}]
+        if {$w eq "" || $x > $w} { set w $x }
+    }
+    if {$w eq ""} { error "no fit to take the worst $key of" }
+    return $w
+}
+
+# bench::Finals plot -- {vo_pos vo_neg}: vod at the end of each of the settle bench's phases
+# (where meas/measure.tcl settle reads the final value); each must be 0.5-1.5 V in its
+# step's direction.
+proc bench::Finals {plot} {
+    variable phases
+    lassign [Vod $plot] t v
+    set out {}
+    foreach ph $phases {
+        lassign [measure::Phase $ph] start end sign
+        if {$end > [lindex $t end]} { error "the transient ends before the phase end $end s" }
+        set vf [wave::at $t $v $end]
+        if {!($sign * $vf >= 0.5 && $sign * $vf <= 1.5)} {
+            error [format "final value %.4g V of the %s step: not 0.5-1.5 V in its direction" \
+                       $vf [expr {$sign > 0 ? "+" : "-"}]]
+        }
+        lappend out $vf
+    }
+    return $out
+}
+
+# bench::Errors plot vdd ?steps? -- for each step (the settle bench's phases), vod less its
+# value at the phase end (mV), at each err_at ns after the phi2 edge: {{e10 e15 ...} {...}}
+proc bench::Errors {plot vdd {steps ""}} {
+    variable phases
+    variable err_at
+    if {$steps eq ""} { set steps $phases }
+    lassign [Vod $plot] t v
+    set clk [raw::vec $plot v(phi2)]
+    set out {}
+    foreach ph $steps {
+        lassign [measure::Phase $ph] start end sign
+        set e [Edge $t $clk [expr {$vdd / 2.0}] $ph]
+        if {$end > [lindex $t end]} { error "the trace ends before the phase end $end s" }
+        set vf [wave::at $t $v $end]
+        set row {}
+        foreach k $err_at {
+            set x [expr {$e + $k * 1e-9}]
+            if {$x > $end} { error "$k ns after the edge at $e s is past the phase end $end s" }
+            lappend row [expr {([wave::at $t $v $x] - $vf) * 1e3}]
+        }
+        lappend out $row
+    }
+    return $out
+}
+
+# bench::TableFigures tr model -- from the two error tables (bench::Errors, mV): the larger
+# |error| of the two steps at the last time, transistors and model, and the largest
+# |model - transistors| over both steps and every time
+proc bench::TableFigures {tr model} {
+    if {[llength $tr] != 2 || [llength $model] != 2} {
+        error "error tables of two steps needed, got [llength $tr] and [llength $model]"
+    }
+    set last {}
+    foreach table [list $tr $model] {
+        set w 0.0
+        foreach row $table { set w [expr {max($w, abs([lindex $row end]))}] }
+        lappend last $w
+    }
+    set gap 0.0
+    foreach a $tr b $model {
+        if {[llength $a] != [llength $b] || [llength $a] == 0} {
+            error "error rows of unequal length: [llength $a] and [llength $b]"
+        }
+        foreach x $a y $b { set gap [expr {max($gap, abs($y - $x))}] }
+    }
+    return [list {*}$last $gap]
+}
+
+# bench::ParLines fit src -- the model's loop parameters from the fit at vod = 0
+proc bench::ParLines {fit src} {
+    foreach k {a0 p1 p2 fz beta} {
+        if {![dict exists $fit $k]} { error "the fit has no $k" }
+    }
+    set lines {}
+    lappend lines [format "a0 %.9g %s" [dict get $fit a0] $src]
+    lappend lines [format "fp1 %.9g %s" [dict get $fit p1] $src]
+    lappend lines [format "fp2 %.9g %s" [dict get $fit p2] $src]
+    lappend lines [format "fz %.9g %s" [dict get $fit fz] $src]
+    lappend lines [format "beta %.9g AC run of the stage's network, outputs driven, at 1 MHz" \
+                       [dict get $fit beta]]
+    return $lines
+}
+
+# bench::PointFigures fits vos -- the figures of the held points off zero: for each of neg
+# and pos (fits and vos in that order, vos below and above zero), the held output and the
+# fit's A0 (dB), f_p2 and f_z (MHz)
+proc bench::PointFigures {fits vos} {
+    if {[llength $fits] != 2 || [llength $vos] != 2} {
+        error "two held points off zero needed, got [llength $fits] fits and [llength $vos] outputs"
+    }
+    lassign $vos vn vp
+    if {!($vn < 0 && $vp > 0)} { error "held outputs $vos are not below and above zero in that order" }
+    set figs {}
+    foreach k {neg pos} r $fits vo $vos {
+        lappend figs vo_${k}_v $vo \
+            a0_${k}_db [expr {20.0 * log10(abs([dict get $r a0]))}] \
+            fp2_${k}_mhz [expr {[dict get $r p2] / 1e6}] \
+            fz_${k}_mhz [expr {[dict get $r fz] / 1e6}]
+    }
+    return $figs
 }
 
 # bench::Vod plot -- {t vod} of a transient plot.
@@ -424,6 +565,10 @@ proc bench::main {} {
     variable model_dt
     variable fit_band
     variable root
+    variable points
+    variable cm_to
+    variable start_nodes
+    variable err_at
     set dir [file normalize [Env SIGNOFF_DIR]]
     set header [file normalize [Env SIGNOFF_HEADER]]
     set netlist [file normalize [Env SIGNOFF_NETLIST]]
@@ -438,16 +583,12 @@ proc bench::main {} {
         "set norefvalue" "set numdgt=10" "set ngbehavior=hsa" \
         "setcs sourcepath = ( \$sourcepath '$root' )"] \n]\n
 
-    # ---- 1: input pair, loop and beta ----
+    # ---- 1: input pair ----
     Write [file join $dir model_op.sp] [OpDeck $root $header $netlist]
     Ngspice $dir model_op.sp ""
     set pair [Pair [file join $dir model_op.log]]
-    Write [file join $dir model_ac.sp] [AcDeck $root $header $netlist $pair]
-    Ngspice $dir model_ac.sp model_ac.raw
-    set fit [Fit [file join $dir model_ac.raw]]
-    lassign [Vl [file join $dir model_ac.log] $pair] vl itail gm1
 
-    # ---- 2: transistor steps ----
+    # ---- 2: transistor steps, and their final values ----
     Write [file join $dir model_tr.sp] [TrDeck $root $header $netlist]
     Ngspice $dir model_tr.sp model_tr.raw
     set trraw [file join $dir model_tr.raw]
@@ -456,18 +597,31 @@ proc bench::main {} {
     set td [Delay $tplot $vdd]
     lassign [Slew $tplot $vdd] sr_pos sr_neg
     lassign [Kick $tplot $vdd] kick tkick
+    lassign [Finals $tplot] vo_pos vo_neg
+    set tr_err [Errors $tplot $vdd]
 
-    # ---- 3: the model ----
+    # ---- 3: the held loop and beta at vod = 0 (the model's), then at each step's final value ----
+    foreach k {zero neg pos} vo [list 0.0 $vo_neg $vo_pos] {
+        set nodes {}
+        if {$k ne "zero"} { set nodes [StartNodes $zero_nodes $vo] }
+        Write [file join $dir model_ac_$k.sp] [AcDeck $root $header $netlist $pair $vo $nodes]
+        Ngspice $dir model_ac_$k.sp ota_loaded.raw
+        file rename -force [file join $dir ota_loaded.raw] [file join $dir model_ac_$k.raw]
+        if {$k eq "zero"} {
+            set zero_nodes [OpNodes [file join $dir model_ac_zero.log] $start_nodes]
+            lassign [Vl [file join $dir model_ac_zero.log] $pair] vl itail gm1
+            dict set fit $k [Fit [file join $dir model_ac_$k.raw]]
+        } else {
+            dict set fit $k [Fit [file join $dir model_ac_$k.raw] $cm_to]
+        }
+    }
+
+    # ---- 4: the model ----
     lassign $fit_band flo fhi
     set src [format "held-amplify loop, Tian at the OTA inputs, NCFF fit %g kHz-%g MHz" \
                  [expr {$flo / 1e3}] [expr {$fhi / 1e6}]]
     set par [list "# gainstage model parameters, corner $corner (model/bench.tcl)"]
-    lappend par [format "a0 %.9g %s" [dict get $fit a0] $src]
-    lappend par [format "fp1 %.9g %s" [dict get $fit p1] $src]
-    lappend par [format "fp2 %.9g %s" [dict get $fit p2] $src]
-    lappend par [format "fz %.9g %s" [dict get $fit fz] $src]
-    lappend par [format "beta %.9g AC run of the stage's network, outputs driven, at 1 MHz" \
-                     [dict get $fit beta]]
+    lappend par {*}[ParLines [dict get $fit zero] $src]
     lappend par [format "sr_pos %.9g transient, settle circuit: fastest 1 ns of a +2 V target step" $sr_pos]
     lappend par [format "sr_neg %.9g transient, settle circuit: fastest 1 ns of a -2 V target step" $sr_neg]
     lappend par [format "td %.9g transient, settle circuit: bench phi2 edge to the switches' p2" $td]
@@ -494,34 +648,45 @@ proc bench::main {} {
         if {[string match "gainstage model:*" $line]} { puts $line }
     }
     close $f
-    lassign [Settle [file join $dir model.raw] $vdd] m_pos m_neg
+    set mraw [file join $dir model.raw]
+    lassign [Settle $mraw $vdd] m_pos m_neg
+    set m_err [Errors [raw::plot [raw::read $mraw] Transient*] $vdd]
     set err 0.0
     foreach m [list $m_pos $m_neg] s [list $tr_pos $tr_neg] {
         set err [expr {max($err, abs($m - $s) / $s * 100.0)}]
     }
 
     # ---- figures ----
-    dict with fit {}
+    set z [dict get $fit zero]
+    lassign [TableFigures $tr_err $m_err] tr30 m30 gap
     set figs [list \
-        a0_db [expr {20.0 * log10(abs($a0))}] \
-        fp1_khz [expr {$p1 / 1e3}] \
-        fp2_mhz [expr {$p2 / 1e6}] \
-        fz_mhz [expr {$fz / 1e6}] \
-        z_over_p2 [expr {$fz / $p2}] \
-        beta $beta \
-        fit_err_db $err_db \
-        fit_err_deg $err_deg \
+        settle_pos_ns $tr_pos \
+        settle_neg_ns $tr_neg \
+        model_settle_pos_ns $m_pos \
+        model_settle_neg_ns $m_neg \
+        settle_err_pct $err \
+        a0_db [expr {20.0 * log10(abs([dict get $z a0]))}] \
+        fp1_khz [expr {[dict get $z p1] / 1e3}] \
+        fp2_mhz [expr {[dict get $z p2] / 1e6}] \
+        fz_mhz [expr {[dict get $z fz] / 1e6}] \
+        z_over_p2 [expr {[dict get $z fz] / [dict get $z p2]}] \
+        beta [dict get $z beta]]
+    lappend figs {*}[PointFigures [list [dict get $fit neg] [dict get $fit pos]] \
+                         [list $vo_neg $vo_pos]]
+    lappend figs \
+        fit_err_db [dict get $z err_db] \
+        fit_err_deg [dict get $z err_deg] \
+        fit_err_off_db [Worst [list [dict get $fit neg] [dict get $fit pos]] err_db] \
+        fit_err_off_deg [Worst [list [dict get $fit neg] [dict get $fit pos]] err_deg] \
         sr_pos_v_per_ns [expr {$sr_pos / 1e9}] \
         sr_neg_v_per_ns [expr {$sr_neg / 1e9}] \
         td_ns [expr {$td * 1e9}] \
         vl_mv [expr {$vl * 1e3}] \
         kick $kick \
         tkick_ns [expr {$tkick * 1e9}] \
-        settle_pos_ns $tr_pos \
-        settle_neg_ns $tr_neg \
-        model_settle_pos_ns $m_pos \
-        model_settle_neg_ns $m_neg \
-        settle_err_pct $err]
+        tr_err_30ns_mv $tr30 \
+        model_err_30ns_mv $m30 \
+        err_gap_mv $gap
     set lines {}
     foreach {n x} $figs {
         if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
@@ -529,9 +694,18 @@ proc bench::main {} {
         }
         lappend lines [format "%s = %.6g" $n $x]
     }
-    if {$a0 < 0} {
-        puts "model bench: A0 < 0 and f_p1 < 0: the loop's return ratio at the OTA inputs\
-              changes sign below |f_p1| (a right-half-plane pole)"
+    foreach k $points {
+        if {[dict get $fit $k a0] < 0} {
+            puts "model bench: A0 < 0 and f_p1 < 0 at the $k point: the loop's return ratio at\
+                  the OTA inputs changes sign below |f_p1| (a right-half-plane pole)"
+        }
+    }
+    puts "model bench: vod less each step's final value (mV) at [join $err_at {, }] ns after the phi2 edge"
+    foreach who {transistors model} table [list $tr_err $m_err] {
+        foreach step {+1 -1} row $table {
+            puts [format "model bench:   %-11s %s V step: %s" $who $step \
+                      [join [lmap x $row { format %+.3f $x }] {  }]]
+        }
     }
     puts [join $lines \n]
 }

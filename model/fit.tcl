@@ -125,6 +125,11 @@ proc ncff::fit {fs hs} {
     if {$r == Inf || $r != $r} {
         return -code error "ncff::fit: no pair of poles gives a solution"
     }
+    # With z near p2 the two terms also fit with the poles exchanged (the numerator
+    # a0 (1 + s/z) is the same): p1 is the first stage's pole, the lower one
+    if {$p1 > $p2} {
+        lassign [list $p2 $p1] p1 p2
+    }
     lassign [Solve $fs $hs $p1 $p2] g af
     set edb 0.0
     set edeg 0.0

@@ -15,8 +15,8 @@ the pins from the ports of spice/gainstage.spice; the load limit from doc/sweep-
 (make sweep-load). Nothing is judged here: each status is signoff's, and a figure that is
 not found is printed as missing.
 
-Writes doc/datasheet.md and doc/datasheet_*.png (settling, loop, noise, mismatch). Needs
-Python 3.11 (tomllib) with numpy and matplotlib.
+Writes doc/datasheet.md and doc/datasheet_*.png (settling, the model at 2.5 pF, loop, noise,
+mismatch). Needs Python 3.11 (tomllib) with numpy and matplotlib.
 """
 
 import argparse
@@ -358,6 +358,41 @@ def plot_settling(run, doc):
     return save(fig, doc / "datasheet_settling.png")
 
 
+def plot_model_load(run, doc, load="2.5e-12"):
+    """The model over the transistors at the corner where it is worst at a same-size next stage's load."""
+    runs = []
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / f"{corner}_cload_{load}"
+        found = printed(folder, "settle_err_pct")
+        if len(found) == 1 and (folder / "model_tr.raw").exists() and (folder / "model.raw").exists():
+            runs.append((found[0], corner, folder))
+        else:
+            missing.add(f"model plot at {load} F: {rel(folder)} (settle_err_pct, model_tr.raw and model.raw)")
+    if not runs:
+        return None
+    worst, corner, folder = max(runs)
+    fig, (ax, err) = figure()
+    drawn = draw_steps(ax, err, folder / "model_tr.raw", "black", "transistors", "-")
+    drawn = draw_steps(ax, err, folder / "model.raw", COLOURS[corner], "model", ":") and drawn
+    if not drawn:
+        plt.close(fig)
+        missing.add(f"model plot at {load} F: no amplify phases in {rel(folder)}")
+        return None
+    pf = float(load) * 1e12
+    ax.set_xlabel("time from the phi2 edge (ns)")
+    ax.set_ylabel("voutp - voutn (V)")
+    ax.set_title(f"model against the transistors on the extracted core,\n{pf:g} pF, {corner} (worst: {worst:.1f} %)", fontsize=8)
+    ax.legend(fontsize=6)
+    err.axhline(1.0, color="black", linestyle="--", linewidth=0.8)
+    err.set_xlabel("time from the phi2 edge (ns)")
+    err.set_ylabel("|error to the final value| (mV)")
+    err.set_title("both steps; 1 mV dashed", fontsize=8)
+    err.set_ylim(1e-2, 2e3)
+    for a in (ax, err):
+        a.grid(True, linewidth=0.3)
+    return save(fig, doc / "datasheet_model_2p5pf.png")
+
+
 def plot_loop(run, doc):
     fig, (mag, ph) = figure()
     drawn = []
@@ -610,6 +645,7 @@ def main():
 
     plots = {
         "settling": plot_settling(run, doc),
+        "model_2p5pf": plot_model_load(run, doc),
         "loop": plot_loop(run, doc),
         "noise": plot_noise(run, doc),
         "mismatch": plot_mismatch(run, values, doc),
@@ -728,6 +764,9 @@ def main():
                     + ("the model bench's transistor run (spec/model/CORNER/model_tr.raw) with the model's waveform "
                        "(model.raw) dotted." if (run / "spec" / "model").exists() else
                        "the settle bench's run (spec/settle/CORNER/settle.raw); no model bench run, so no model overlay."),
+        "model_2p5pf": "The real-number model (dotted) against the transistors on the extracted core (solid), both 1 V steps, "
+                       "at 2.5 pF a side (a same-size next stage) and the corner where the model is worst (row model_settle_2p5pf; "
+                       "spec/model/CORNER_cload_2.5e-12/).",
         "loop": "Differential loop gain and phase, switches held in p2 (loop bench, Tian probe).",
         "noise": "Differential output noise density, amplify phase held (noise bench, .noise; an estimate).",
         "mismatch": "Offset (vos_mv as each sample's run printed it) and PSRR at 1 MHz (values.csv) over the mismatch samples.",

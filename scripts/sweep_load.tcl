@@ -154,7 +154,9 @@ proc sweep::run_lines {bench} {
     set found [dict create]
     foreach line [split $text \n] {
         if {![regexp "^[string map {. \\.} $bench] (\\S+) cload=(\\S+): (.*)\$" $line -> corner cload rest]} continue
-        # "name=value, name=value" (a value is a number, none, or a spread a..b)
+        # "name=value, name=value" (a value is a number, none, or a spread a..b); a long list
+        # ends in "and N more" (the model bench's settling figures come first)
+        regsub { and \d+ more$} $rest {} rest
         set figures [dict create]
         foreach word [split [string map {", " \x01} $rest] \x01] {
             if {![regexp {^(\w+)=(\S+)$} $word -> name value]} {

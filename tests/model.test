@@ -213,6 +213,15 @@ test model-3.3 {fit: the worst error is reported (an extra pole at 200 MHz)} -bo
     expr {[dict get $r err_deg] > 1.0}
 } -result 1
 
+test model-3.5 {fit: z near p2 (z/p2 1.17): p1 is the lower pole} -body {
+    # p1 120 kHz, p2 41.6 MHz, Af 6, z = 120e3 (1 + G/6) = 48.7 MHz: G = 2429. The same
+    # response fits with the poles exchanged (other G and Af); the form's p1 is the lower
+    lassign [ncff_data 2429 6 120e3 41.6e6] fs hs
+    set r [ncff::fit $fs $hs]
+    list [near [dict get $r p1] 120e3 1.2e3] [near [dict get $r p2] 41.6e6 4e5] \
+        [near [expr {[dict get $r fz] / [dict get $r p2]}] 1.17 0.02]
+} -result {ok ok ok}
+
 test model-3.4 {fit: too few points, a zero and a non-number refused} -body {
     lassign [ncff_data 5994 6 30e3 20e6] fs hs
     set e1 [catch {ncff::fit [lrange $fs 0 9] [lrange $hs 0 9]} m1]
@@ -368,8 +377,168 @@ test model-4.11 {kick: a sampled input under 0.1 V is refused} -body {
         [string match "*too small*" $msg]
 } -result {1 1}
 
+# ---- the held loop at two operating points (tests/cases/ncff_held_*.raw) ----
+
+test model-5.1 {fit at vod 0 and at +1 V: each point's p1, p2, z, A0 and beta recovered} -body {
+    set z [bench::Fit [case ncff_held_zero.raw]]
+    set p [bench::Fit [case ncff_held_pos.raw] 1e7]
+    list [near [dict get $z p1] 119.5e3 120] [near [dict get $z p2] 12.63e6 1.3e4] \
+        [near [dict get $z fz] 43.25e6 4.3e4] [near [dict get $z beta] 0.4489 1e-6] \
+        [near [dict get $p p1] -118.9e3 120] [near [dict get $p p2] 11.06e6 1.1e4] \
+        [near [dict get $p fz] 31.5e6 3.2e4] [near [dict get $p beta] 0.4483 1e-6] \
+        [near [dict get $z af] 13.76 0.014] [near [dict get $p af] 16.76 0.017]
+} -result {ok ok ok ok ok ok ok ok ok ok}
+
+test model-5.2 {parameter lines from the fit at vod 0; figures of the points off zero under their own names} -body {
+    set z [bench::Fit [case ncff_held_zero.raw]]
+    set p [bench::Fit [case ncff_held_pos.raw] 1e7]
+    set got [dict create]
+    foreach l [bench::ParLines $z "test"] { dict set got [lindex $l 0] [lindex $l 1] }
+    # the negative point as the positive one's mirror, then the other way round
+    set f1 [bench::PointFigures [list $z $p] {-0.98 1.01}]
+    set f2 [bench::PointFigures [list $p $z] {-1.01 0.98}]
+    list [near [dict get $got fp2] 12.63e6 1.3e4] [near [dict get $got fz] 43.25e6 4.3e4] \
+        [near [dict get $got fp1] 119.5e3 120] [near [dict get $got beta] 0.4489 1e-6] \
+        [near [dict get $f1 fp2_pos_mhz] 11.06 0.011] [near [dict get $f1 fp2_neg_mhz] 12.63 0.013] \
+        [near [dict get $f1 fz_pos_mhz] 31.5 0.032] [near [dict get $f1 vo_neg_v] -0.98 1e-9] \
+        [near [dict get $f2 fp2_neg_mhz] 11.06 0.011] [near [dict get $f2 fz_pos_mhz] 43.25 0.043] \
+        [near [dict get $f2 vo_pos_v] 0.98 1e-9] [near [dict get $f1 a0_pos_db] [expr {20 * log10(4440.1)}] 0.05]
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok}
+
+test model-5.3 {figures off zero: outputs out of order or a point missing refused; a fit without fz refused} -body {
+    set z [bench::Fit [case ncff_held_zero.raw]]
+    set e1 [catch {bench::PointFigures [list $z $z] {1.01 -0.98}} m1]
+    set e2 [catch {bench::PointFigures [list $z] {-0.98 1.01}} m2]
+    set e3 [catch {bench::ParLines [dict remove $z fz] "test"} m3]
+    list $e1 [string match "*not below and above zero*" $m1] $e2 [string match "*two held points*" $m2] \
+        $e3 [string match "*has no fz*" $m3]
+} -result {1 1 1 1 1 1}
+
+test model-5.4 {output CM off zero: -15 dB above 10 MHz passes only with cm_to; over the DM fails} -body {
+    set e1 [catch {bench::Fit [case ncff_held_pos.raw]} m1]
+    set e2 [catch {bench::Fit [case ncff_held_cmhigh.raw] 1e7} m2]
+    set e3 [catch {bench::Fit [case ncff_held_pos.raw] 1e7}]
+    list $e1 [string match "*limit -40 dB*" $m1] $e2 [string match "*limit 0 dB*" $m2] $e3
+} -result {1 1 1 1 0}
+
+test model-5.5 {fit: a missing raw file, a transient plot and a garbled cm_to refused} -body {
+    set e1 [catch {bench::Fit [file join $::meas_tmp none_such.raw]}]
+    set e2 [catch {bench::Fit [case steps.raw]}]
+    set e3 [catch {bench::Fit [case ncff_held_pos.raw] 1e7x} m3]
+    list $e1 $e2 $e3 [string match "*cm_to*" $m3]
+} -result {1 1 1 1}
+
+test model-5.6 {worst fit error: the largest of unequal values, in either order} -body {
+    set a [list [dict create err_db 0.5] [dict create err_db 1.5] [dict create err_db 1.0]]
+    set b [lreverse $a]
+    list [bench::Worst $a err_db] [bench::Worst $b err_db] [catch {bench::Worst {} err_db}]
+} -result {1.5 1.5 1}
+
+# ---- final values and the error table ----
+
+# step_plot vfp ap taup vfn an taun -- the settle bench's two phases: phi2 rises through
+# 0.9 V at 1050.25 and 1302.25 ns; vod = vf + a exp(-(t - edge)/tau) after each edge, 0
+# before; 20 ps samples to 1.51 us (cut at 'to')
+proc step_plot {vfp ap taup vfn an taun {to 1.51e-6}} {
+    set t {}; set c {}; set vp {}; set vn {}
+    for {set k 0} {1.0e-6 + $k * 20e-12 <= $to} {incr k} {
+        set x [expr {1.0e-6 + $k * 20e-12}]
+        lappend t $x
+        set a 0.0; set v 0.0
+        foreach e {1050.25e-9 1302.25e-9} vf [list $vfp $vfn] amp [list $ap $an] tau [list $taup $taun] {
+            if {$x > $e - 0.25e-9 && $x < $e + 199e-9} { set a [expr {min(1.8, 1.8 * ($x - $e + 0.25e-9) / 0.5e-9)}] }
+            if {$x >= $e && $x < $e + 199.5e-9} { set v [expr {$vf + $amp * exp(-($x - $e) / $tau)}] }
+        }
+        lappend c $a
+        lappend vp [expr {0.8 + $v / 2}]
+        lappend vn [expr {0.8 - $v / 2}]
+    }
+    tplot time $t v(phi2) $c v(voutp) $vp v(voutn) $vn
+}
+
+test model-6.1 {final values: 0.98 and -1.02 V, then 1.02 and -0.98 V, by step} -body {
+    set a [bench::Finals [step_plot 0.98 -0.1 5e-9 -1.02 0.1 5e-9]]
+    set b [bench::Finals [step_plot 1.02 -0.1 5e-9 -0.98 0.1 5e-9]]
+    list [near [lindex $a 0] 0.98 1e-9] [near [lindex $a 1] -1.02 1e-9] \
+        [near [lindex $b 0] 1.02 1e-9] [near [lindex $b 1] -0.98 1e-9]
+} -result {ok ok ok ok}
+
+test model-6.2 {final values: a step the wrong way, or a trace cut before the phase end, refused} -body {
+    set e1 [catch {bench::Finals [step_plot 0.98 -0.1 5e-9 1.0 0.1 5e-9]} m1]
+    set e2 [catch {bench::Finals [step_plot 0.98 -0.1 5e-9 -1.0 0.1 5e-9 1.45e-6]} m2]
+    list $e1 [string match "*not 0.5-1.5 V in its direction*" $m1] $e2 [string match "*ends before*" $m2]
+} -result {1 1 1 1}
+
+test model-6.3 {error table: -30 mV x exp(-t/5 ns) up, +60 mV x exp(-t/2.5 ns) down, and swapped} -body {
+    set a [bench::Errors [step_plot 1.0 -0.03 5e-9 -1.0 0.06 2.5e-9] 1.8]
+    set b [bench::Errors [step_plot 1.0 0.06 2.5e-9 -1.0 -0.03 5e-9] 1.8]
+    set out {}
+    foreach {tab first second} [list $a {-30 5} {60 2.5} $b {60 2.5} {-30 5}] {
+        foreach row $tab spec [list $first $second] {
+            lassign $spec amp tau
+            foreach k {10 15 20 25 30} x $row {
+                lappend out [near $x [expr {$amp * exp(-$k / $tau)}] [expr {1e-3 * abs($amp) * exp(-$k / $tau) + 1e-6}]]
+            }
+        }
+    }
+    list [lsort -unique $out] [llength $out] [llength [lindex $a 0]]
+} -result {ok 20 5}
+
+test model-6.4 {error table: a phase that ends before 30 ns after its edge refused} -body {
+    list [catch {bench::Errors [step_plot 1.0 -0.03 5e-9 -1.0 0.06 2.5e-9] 1.8 {1.04e-6:1.07e-6:+}} m] \
+        [string match "*past the phase end*" $m]
+} -result {1 1}
+
+test model-6.5 {table figures: the larger |error| at 30 ns and the largest gap, in either order of the steps} -body {
+    set tr {{-2.2 25.0 12.3 6.4 3.15} {3.2 -32.6 -13.7 -6.2 -3.12}}
+    set m {{83.9 30.8 7.0 1.0 0.0} {-84.4 -31.1 -7.1 -1.0 0.05}}
+    set a [bench::TableFigures $tr $m]
+    set b [bench::TableFigures [lreverse $tr] [lreverse $m]]
+    set out {}
+    foreach r [list $a $b] {
+        foreach x $r want {3.15 0.05 87.6} { lappend out [near $x $want 1e-9] }
+    }
+    set out
+} -result {ok ok ok ok ok ok}
+
+test model-6.6 {table figures: one step missing, or rows of unequal length, refused} -body {
+    set e1 [catch {bench::TableFigures {{1 2}} {{1 2} {3 4}}} m1]
+    set e2 [catch {bench::TableFigures {{1 2} {3 4}} {{1 2} {3}}} m2]
+    list $e1 [string match "*two steps*" $m1] $e2 [string match "*unequal length*" $m2]
+} -result {1 1 1 1}
+
+# ---- the zero point's nodes ----
+
+proc nodes_log {text} {
+    set path [file join $::meas_tmp nodes_[incr ::nodes_n].log]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+
+test model-7.1 {nodes: read by name in the order asked; other lines ignored} -body {
+    set log [nodes_log "Doing analysis\nv(o1p) = 6.4542622840e-01\nv(voutp) = 8.0644519827e-01\nv(voutn) = 8.0600000000e-01\nv(other) = 1\n"]
+    bench::OpNodes $log {voutp voutn o1p}
+} -result {voutp 8.0644519827e-01 voutn 8.0600000000e-01 o1p 6.4542622840e-01}
+
+test model-7.2 {nodes: one missing, one twice, one not a number: refused} -body {
+    set e1 [catch {bench::OpNodes [nodes_log "v(voutp) = 0.8\n"] {voutp voutn}} m1]
+    set e2 [catch {bench::OpNodes [nodes_log "v(voutp) = 0.8\nv(voutp) = 0.8\n"] {voutp}} m2]
+    set e3 [catch {bench::OpNodes [nodes_log "v(voutp) = 0.8x\n"] {voutp}} m3]
+    list $e1 [string match "*no v(voutn)*" $m1] $e2 [string match "*twice*" $m2] $e3 [string match "*not a number*" $m3]
+} -result {1 1 1 1 1 1}
+
+test model-7.3 {start nodes: the outputs moved by +-vod/2 (p up for a positive vod), the rest kept} -body {
+    set out {}
+    foreach {vod want} {1.0 {1.3 0.3 0.645} -0.5 {0.55 1.05 0.645}} {
+        set got [bench::StartNodes {voutp 0.8 voutn 0.8 o1p 0.645} $vod]
+        lappend out [dict keys $got]
+        foreach x [dict values $got] w $want { lappend out [near $x $w 1e-12] }
+    }
+    set out
+} -result {{voutp voutn o1p} ok ok ok {voutp voutn o1p} ok ok ok}
+
 # the scratch files of these tests
-foreach f [glob -nocomplain -directory $::meas_tmp model.vvp model_*.raw bad.stim bad.raw none.raw kick_*.log] {
+foreach f [glob -nocomplain -directory $::meas_tmp model.vvp model_*.raw bad.stim bad.raw none.raw kick_*.log nodes_*.log] {
     file delete -force $f
 }
 

@@ -418,6 +418,38 @@ proc gen::ncff {} {
         $rows "AC Analysis" complex
 }
 
+# ---- ncff_held_*.raw: the stage's held loop at two operating points (model/bench.tcl) ----
+# The NCFF form at vod = 0 (p1 +119.5 kHz, p2 12.63 MHz, z 43.25 MHz, Af 13.76) and at the
+# settled +1 V (p1 -118.9 kHz, right half plane, p2 11.06 MHz, z 31.5 MHz, Af 16.76), as the
+# extracted core gave at ss_cold; tl = beta A, beta 0.4489 and 0.4483. cmr, the output CM
+# over the DM: -80 dB at zero; at +1 V -60 dB to 10 MHz and -15 dB above (the halves differ
+# there). ncff_held_cmhigh.raw: the +1 V loop with the CM 3 dB over the DM above 100 MHz.
+proc gen::NcffHeld {name title p1 p2 af fz beta cmfn} {
+    set g [expr {$af * ($fz / $p1 - 1.0)}]
+    set rows {}
+    for {set k 0} {$k <= 120} {incr k} {
+        set f [expr {1e3 * 10.0 ** ($k / 20.0)}]
+        set x2 [expr {$f / $p2}]; set d2 [expr {1.0 + $x2 * $x2}]
+        set br [expr {1.0 / $d2}]; set bi [expr {-$x2 / $d2}]
+        set x1 [expr {$f / $p1}]; set d1 [expr {1.0 + $x1 * $x1}]
+        set ar [expr {($br + $bi * $x1) / $d1}]; set ai [expr {($bi - $br * $x1) / $d1}]
+        set hr [expr {$g * $ar + $af * $br}]; set hi [expr {$g * $ai + $af * $bi}]
+        lappend rows [list [list $f 0] [list [expr {$beta * $hr}] [expr {$beta * $hi}]] \
+            [list $beta 0] [list [apply $cmfn $f] 0]]
+    }
+    write $name $title {{frequency frequency} {tl notype} {bet notype} {cmr notype}} \
+        $rows "AC Analysis" complex
+}
+
+proc gen::ncff_held {} {
+    NcffHeld ncff_held_zero.raw "held loop at vod 0: p1 119.5 kHz, p2 12.63 MHz, z 43.25 MHz, Af 13.76, beta 0.4489" \
+        119.5e3 12.63e6 13.76 43.25e6 0.4489 {f {expr {1e-4}}}
+    NcffHeld ncff_held_pos.raw "held loop at vod +1 V: p1 -118.9 kHz, p2 11.06 MHz, z 31.5 MHz, Af 16.76, beta 0.4483" \
+        -118.9e3 11.06e6 16.76 31.5e6 0.4483 {f {expr {$f <= 1e7 ? 1e-3 : 0.178}}}
+    NcffHeld ncff_held_cmhigh.raw "held loop at vod +1 V, output CM 3 dB over the DM above 100 MHz" \
+        -118.9e3 11.06e6 16.76 31.5e6 0.4483 {f {expr {$f <= 1e7 ? 1e-3 : ($f <= 1e8 ? 0.178 : 1.41)}}}
+}
+
 # gen::Put name text -- write text as is (LF line ends).
 proc gen::Put {name text} {
     variable out
@@ -443,4 +475,5 @@ gen::doublet
 gen::pairs
 gen::cm
 gen::ncff
+gen::ncff_held
 gen::small

@@ -181,6 +181,152 @@ each run folder with `set ngbehavior=hsa`, which the extracted netlist's scale n
 simulated another circuit; in signoff's own folder reltol 1e-4 moves the figure by 0.04 ns.
 Fix: scratch runs of a bench's deck in its run folder only.
 
+**The model fitted at vod = 0 missed the transistors at 2.5 pF by 28.4 % (ss_cold) and
+35.0 % (ff_cold), with another shape (ZR-1).** ss_cold, 2.5 pF, +1 V step: the transistors'
+error against the step's final value -2.2, +25.0, +12.3, +6.4, +3.15 mV at 10, 15, 20, 25,
+30 ns, the model's +89.6, +16.9, -1.8, -1.3, -0.2 mV. Attempt 1 (bench runs): the held loop
+fitted also at each step's settled output (benches/held_p2.inc's vod target), and the model's
+w_p1 A1 A2, w_p1, w_p2, Af and beta straight lines in vo between the three points. C1 3.3 pF:
+ss_cold 15.7 % at 1 pF (11.4 % with the vod = 0 fit: the locked row missed) and 31.3 % at
+2.5 pF (28.4); ff_cold 15.3 % (35.0), tt 8.4 % (15.5), ss_hot 7.4 % at 2.5 pF. C1 4.1 pF,
+settle_err_pct with the settled points (with the vod = 0 fit), 1 pF / 2.5 pF: tt 14.3 (2.9) /
+8.6 (8.9), ss_hot 27.3 (11.7) / 20.6 (30.7), ss_cold 23.4 (2.9) / 17.2 (40.6), ff_cold 111
+(13.3) / 17.7 (14.3), ff_hot 132 (28.7) / 19.3 (11.7). The settled points' fits differ
+(ss_cold, 2.5 pF, C1 3.3 pF: p2 12.6 to 11.1 MHz, z 43.3 to 31.5 MHz; ff_cold, 1 pF,
+C1 4.1 pF: z/p2 1.16), and at ff_cold the model grows a slow doublet tail (-1.1 mV at 25 ns, -0.53 mV at 30 ns) that the transistors do not
+have (+0.06, +0.09 mV). Taken back: the model keeps the vod = 0 fit (the locked 1 pF row
+would miss by up to 132 % otherwise); the bench still fits the settled points and prints them
+(vo_K_v, a0_K_db, fp2_K_mhz, fz_K_mhz, K = neg, pos).
+
+**With C1 at 4.1 pF the vod = 0 model misses the locked row at ff_hot: 28.7 % at 1 pF.** The
+transistors' +1 V step takes 17.3 ns (-20.0, -2.3, -0.46, -0.19, -0.08 mV at 10-30 ns: a slow
+approach from below that stays near the 1 mV band), the -1 V step 12.4 ns; the model's steps
+are alike (12.3, 12.1 ns). At 2.5 pF ss_cold 40.6 % (transistors 38.5 ns, model 23.0) and
+ss_hot 30.7 % (transistors 29.1 / 37.2 ns, model 25.8). Open: C1 stays at 3.3 pF (Bias and
+zero placement, below); the model_settle_2p5pf row is pending.
+
+**Why: the settled point's differential loop has no slow mode.** A 10 mV differential step
+injected at the OTA inputs of the stage held at vod = +1 V (ss_cold, 2.5 pF, C1 3.3 pF):
+10 % overshoot at 8 ns, then -0.16, -0.36 and -0.12 % of the step at 20, 25 and 30 ns, a
+3.4 ns decay like the fit's, where the transistors' 1 V step decays with about 7 ns. In the
+large step the slow part is the OTA input error (e = xn - xp: -11.1, -5.2, -2.7, -1.3 mV at
+15-30 ns) while o1's difference relaxes (-33 mV from its end value at 10 ns) and common-mode
+and bias nodes recover: o1 CM -12.3 mV at 10 ns, cmc1 -12.4 mV at 15 ns, vbp -11.5 mV at
+5 ns, vbc +4.0 mV at 20 ns and +1.7 mV at 40 ns. A differential probe hardly excites these
+states; at +-1 V the two output branches carry 403/204 uA (feedforward) and 484/268 uA
+(common source), so their recovery reaches the differential output. Open: a model with the
+common-mode and bias states, or the output stage as currents into each output node.
+
+**Attempts 2 and 3, replayed on the bench's parameter files (ss_cold, 2.5 pF, C1 3.3 pF, the
+settled-point form): neither kept.** 2: the slew read after S4's charge step (the steps of
+twice full scale rise 0.24-0.33 V/ns 2-4 ns after the edge, against 0.72/0.44 V/ns read in
+the first nanosecond): 28.6 % at 0.3 V/ns, 24.1 % at 0.2, 16.8 % at 0.15, with the trace
+further off (+115, +227, +313 mV at 10 ns, the transistors -2.2 mV): v1 integrates the whole
+error while the output slews. 3: the same with A1 V_L tanh(e/V_L) (V_L 0.101 V): 31.1 % at
+0.25 V/ns, 23.8 % at 0.15 V/ns (+60 mV at 10 ns); the tail still decays with 3.3 ns. Row
+model_settle_2p5pf is pending with the bench's figures.
+
+**The held loop at vod = +-1 V settled on a dead point** (ss_cold: outputs at 0 V, o1 at vdd;
+dynamic gmin stepping from zero). Fix: a .nodeset from the vod = 0 point's nodes, the
+outputs moved by +-vod/2.
+
+**The conditioning check refused the held loop at vod = +-1 V: output CM -12.7 dB from the
+DM near 1 GHz (ss_cold), -39 dB at 8.9 MHz (ff_cold, 2.5 pF).** Smooth in frequency (-77 dB
+at 1 kHz): the two halves differ at that point, not the XR-4 solve (+20 to +60 dB, jumping
+from point to point). Fix: off vod = 0 the CM must stay 40 dB under the DM up to 1 MHz and
+under the DM above (benches/held_p2.inc, and cm_to of the fit).
+
+**Tool: signoff sim ends a long list of figures with "and N more",** which
+scripts/sweep_load.tcl took for a fault. Fix: the sweep drops it; the model bench prints its
+settling figures first and its error table as lines without '=' (three figures from it).
+
+**A jump of the output at the start of p2 (charge sharing through S4 and the next stage's
+input switch) did not bring ff_hot within 15 % without losing ff_cold; not kept.** The
+transistors' +1 V step (the first after idle) takes 17.27 ns at ff_hot, 1 pF, the -1 V step
+12.42 ns; the model 12.32 / 12.11 ns (28.7 %). Tried, replayed in Icarus on the model bench's
+saved parameter and transient files (C1 4.1 pF, 1 pF): vo set at p2 + td to jcf 2 vs +
+jld vprev, vprev the model's output at the end of the previous amplify phase (what the next
+stage's sampling capacitor still holds). From capacitances, with Cs = Cf = 1.25 pF, Cp =
+Cf/beta - Cf - Cs (0.28-0.35 pF), and den = Cl + Cf (1 - beta) + Co: jcf = beta Cp / (2 den),
+jld = Cl/den (x0, the gap's kick, cancels). With the output node's own Co = 0 (jcf
+0.038-0.045, jld 0.59): tt 10.6, ss_hot 22.7, ss_cold 15.2, ff_cold 56.0, ff_hot 95.6 %; the
+load's share holds the second step back (ff_hot 24.3 ns against 12.4). With Co = 1 pF:
+jcf 0.024-0.028, jld 0.37, tt 5.8, ss_hot 17.6, ss_cold 9.2, ff_cold 39.1, ff_hot 76.7 %.
+Co growing takes both toward the present model. jcf alone (jld 0), at ff_cold / ff_hot: 0 gives 13.3 / 28.7 %, 0.01 15.5 / 25.8, 0.02 17.4 / 22.9, 0.04 20.9 / 17.6, 0.08
+26.3 / 26.8, 0.12 30.7 / 35.9 %; jcf 0.15 with jld 0.15 gives ff_hot 2.5 % but ff_cold 33.6 %.
+Cause: any jump of the right sign slows the model's first step (its doublet's slow state sees
+a smaller error), and the transistors' first step is the slow one at ff_hot but the fast one
+at ff_cold (12.23 against 13.72 ns), while their switches share alike at both (vod +0.19 V at
+ff_cold, +0.18 V at ff_hot, 0.2 ns after the switches' p2 on the first step). The capacitances
+hardly move with temperature, so the order effect at ff_hot is not the charge sharing; a
+temperature-dependent state (common-mode or bias recovery after idle, or leakage on a
+floating node) is the reading left, not checked. The model files are unchanged; with C1 at
+4.1 pF the locked row would miss at ff_hot (28.7 %), so the netlists keep C1 at 3.3 pF (Bias
+and zero placement, below).
+
+## Bias and zero placement (ZR-2, ZR-3)
+
+Figures from `signoff sim signoff/gainstage.toml bias|settle|model --corner C` (extracted
+core), `signoff sim signoff/ota_schematic.toml ota|ota_loaded` (schematic) and the loaded
+OTA bench on the extracted core (`benches/ota_ext.sp` in a configuration that includes
+signoff/gainstage.toml). None of the repairs below is in the netlists: each moved the
+locked model_settle row past 15 % at ff, and a row once met may not be missed.
+
+**Leg H's PMOS in triode at ss, 0 C, 1.62 V, and every self-cascode's lower device with
+it.** The bias bench (`benches/bias.sp`) reads xph1 at -156 mV (Vsd 0.123 V, Vdsat
+0.279 V), xph2 at -24 mV and leg H at 18.5 of its 20 uA; the lower devices of the other
+legs (xpm1, xpe1, xpg1) at -144 to -149 mV, leg D's replica xpd1 at -75 mV and its sink's
+cascode xnd2 at -261 mV; the least margin is -298 mV at ss_hot. Cause: the self-cascode
+mirror (w=8 l=1 under w=8 l=0.5, both on vbpm) needs Vsg 1.375 V at ss, 0 C, so with vbc at
+1.34 V leg H has 0.28 V for both devices; vbp at 0.24 V leaves nothing for a cascode on
+its sink. Repair built and measured: one PMOS a leg (unit w=48 l=1, 4 fingers; Vdsat about
+0.13 V at ss, 110 C), vbp from a narrow PMOS diode (w=4 l=1) on one unit with no cascode on
+the sink, vbc's diode w=0.5 l=1.2 (1.30 V at ss, 0 C; 1.40 V at ss, 110 C). Least margin
+81.5 mV (xph1, ss_hot); the OTA's margins at ss_cold tail 136, pair 103, cascode 118,
+load 108 mV (now 130, 141, 87, 86); with C1 4.1 pF (below) every other row of the
+stage, gain, loop, offset (and its mismatch rows), tgate, clock, noise and current benches
+met at the lock's corners. Not kept: with C1 at 3.3 pF model_settle read 16.9 % at ff_cold
+(3.2-16.9 %; 13.2 % now).
+
+**The same repair with vbc and vbp kept near today's (vbp diode w=5, vbc diode w=0.47):
+model_settle 15.7 % at ff_cold.** Least margin 53 mV (ss_hot), the OTA's at ss_cold tail
+136, pair 119, cascode 101, load 80 mV. The transistors at ff_cold settle as before
+(14.64 / 14.85 ns); the model's steps came 0.5 ns earlier (12.34 / 12.71 ns), its fitted
+z/p2 1.39 against 1.44. At ff the row sits within two points of its limit, so any change
+of the operating point moves it across. Open: bias_sat on signoff/pending.
+
+**A first cut of the repair (unit w=32, vbc diode w=0.45) left xph1 16 mV at ss, 110 C.**
+The diode runs in strong inversion like vcmi's, so vbc rises 0.11 V from 0 to 110 C (1.33 to
+1.45 V) while the supply stays at 1.62 V. Fix in the repair: the wider unit (Vdsat 0.158 to
+0.135 V there) and vbc 35 mV lower at every corner.
+
+**C1 at 3.3 pF leaves the zero 2.32 times the output pole at ss_hot and a 0.94 mV turn
+after the 1.5 pF step enters its band (tt).** C1 4.1 pF (w=45.2 um) with the repaired bias,
+placed for the circuit: z/p2 1.15 (ff_cold) to 1.90 (ss_hot) on the stage's loop
+(extracted), 1.14-1.77 on the schematic; the turn after the first entry at 1.5 pF at most
+0.39 mV (ff_cold), at 2 pF 0.57 mV (ss_hot); settle 12.2-26.9 ns at 1 pF, 30.6 ns at
+1.5 pF and 34.5 ns at 2 pF (ss_cold), noise 308 uV (ff_hot), 1.42 mA at tt; ncff_ota
+redrawn: DRC and LVS clean, 19,864 um^2. Not kept: model_settle 28.7 % at ff_hot (the
+transistors' first step after idle 17.3 ns, the next 12.4; the model 12.3 / 12.1 ns; Model
+above), 31.3 % with the near-today bias. The repaired bias with C1 3.3 pF left the turn at
+0.76 mV (tt, 1.5 pF) and z/p2 at 2.26. Open: model_zero_near_p2, ota_zero_placement and
+excursion_1p5pf on signoff/pending, until the model follows the transistors at ff.
+
+**The settle bench's first step is the slow one at ff_hot because it is the first.** With
+the input order swapped (-1 V first) the first step took 16.8 ns and the second 14.2 ns
+(17.3 and 12.4 in the bench's order; C1 4.1 pF, ff_hot). A 0.5 pF decoupling capacitor on
+vbp changed nothing (17.29 / 12.54 ns); today's bias with C1 4.1 pF gave 15.3 / 11.1 ns.
+
+**With C1 near 4 pF the NCFF fit returned f_p2 0.12 MHz and z/p2 402 at ff_cold**
+(f_p1 41.8 MHz, the fit within 0.02 dB). With the zero near p2 the form fits as well with
+the two poles exchanged (the numerator a0 (1 + s/z) is the same; only G and Af differ),
+and the grid and simplex may land on either. Fix: the fit returns the lower pole as p1
+(`model/fit.tcl`; tcltest model-3.5, a generated loop with z/p2 1.17, which the old fit
+returned exchanged).
+
+**C1 drawn at w=45 extracted line for line as at w=44** (units of 22 um, not 22.5). Not
+looked into further; the trial used 45.2 um (units of 22.6 um, extracted as such).
+
 ## Load sweep and datasheet
 
 **The settle measure refused two of three mismatch samples at tt** (a trial run with
