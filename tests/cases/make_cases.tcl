@@ -399,7 +399,18 @@ proc gen::small {} {
 # A0 = -4800 (73.62 dB). tl = beta A with beta = 0.45; cmr, the output CM over the DM, is
 # -80 dB; badcm -20 dB. 1 kHz to 1 GHz, 20 points a decade.
 proc gen::ncff {} {
-    set p1 -50e3; set p2 20e6; set af 6.0; set fz 40e6; set beta 0.45
+    set rows {}
+    foreach row [NcffRows -50e3 20e6 6.0 40e6 0.45 {f {expr {1e-4}}}] {
+        lappend rows [concat $row {{0.1 0}}]
+    }
+    write ncff.raw "NCFF loop, p1 -50 kHz, p2 20 MHz, z 40 MHz, A0 -4800, beta 0.45" \
+        {{frequency frequency} {tl notype} {bet notype} {cmr notype} {badcm notype}} \
+        $rows "AC Analysis" complex
+}
+
+# gen::NcffRows p1 p2 af fz beta cmfn -- rows {f tl bet cmr} of the NCFF form, 1 kHz to
+# 1 GHz at 20 points a decade: G = Af (z/p1 - 1), tl = beta A, cmr = cmfn(f)
+proc gen::NcffRows {p1 p2 af fz beta cmfn} {
     set g [expr {$af * ($fz / $p1 - 1.0)}]
     set rows {}
     for {set k 0} {$k <= 120} {incr k} {
@@ -411,11 +422,9 @@ proc gen::ncff {} {
         set ar [expr {($br + $bi * $x1) / $d1}]; set ai [expr {($bi - $br * $x1) / $d1}]
         set hr [expr {$g * $ar + $af * $br}]; set hi [expr {$g * $ai + $af * $bi}]
         lappend rows [list [list $f 0] [list [expr {$beta * $hr}] [expr {$beta * $hi}]] \
-            [list $beta 0] {1e-4 0} {0.1 0}]
+            [list $beta 0] [list [apply $cmfn $f] 0]]
     }
-    write ncff.raw "NCFF loop, p1 -50 kHz, p2 20 MHz, z 40 MHz, A0 -4800, beta 0.45" \
-        {{frequency frequency} {tl notype} {bet notype} {cmr notype} {badcm notype}} \
-        $rows "AC Analysis" complex
+    return $rows
 }
 
 # ---- ncff_held_*.raw: the stage's held loop at two operating points (model/bench.tcl) ----
@@ -425,20 +434,8 @@ proc gen::ncff {} {
 # over the DM: -80 dB at zero; at +1 V -60 dB to 10 MHz and -15 dB above (the halves differ
 # there). ncff_held_cmhigh.raw: the +1 V loop with the CM 3 dB over the DM above 100 MHz.
 proc gen::NcffHeld {name title p1 p2 af fz beta cmfn} {
-    set g [expr {$af * ($fz / $p1 - 1.0)}]
-    set rows {}
-    for {set k 0} {$k <= 120} {incr k} {
-        set f [expr {1e3 * 10.0 ** ($k / 20.0)}]
-        set x2 [expr {$f / $p2}]; set d2 [expr {1.0 + $x2 * $x2}]
-        set br [expr {1.0 / $d2}]; set bi [expr {-$x2 / $d2}]
-        set x1 [expr {$f / $p1}]; set d1 [expr {1.0 + $x1 * $x1}]
-        set ar [expr {($br + $bi * $x1) / $d1}]; set ai [expr {($bi - $br * $x1) / $d1}]
-        set hr [expr {$g * $ar + $af * $br}]; set hi [expr {$g * $ai + $af * $bi}]
-        lappend rows [list [list $f 0] [list [expr {$beta * $hr}] [expr {$beta * $hi}]] \
-            [list $beta 0] [list [apply $cmfn $f] 0]]
-    }
     write $name $title {{frequency frequency} {tl notype} {bet notype} {cmr notype}} \
-        $rows "AC Analysis" complex
+        [NcffRows $p1 $p2 $af $fz $beta $cmfn] "AC Analysis" complex
 }
 
 proc gen::ncff_held {} {
