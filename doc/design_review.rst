@@ -407,7 +407,15 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        the order of the steps (the first after idle is the slow one). The model keeps the
        vod = 0 fit. Row ``model_settle_2p5pf`` (2.5 pF, every corner) on
        ``signoff/pending``, with model-target.
-     - @ZR1RUN@
+     - Clean-clone ``.ci/run`` at 4b090dc (extracted core, C1 3.3 pF): model_settle
+       2.5-13.2 % at 1 pF (ff_cold the worst); model_settle_2p5pf tt 15.5, ss_hot 11.3,
+       ss_cold 28.4, ff_cold 35.0, ff_hot 10.4 % (pending); with C1 4.1 pF and the
+       repaired bias (``signoff sim``) 1 pF: tt 2.9, ss_hot 11.7, ss_cold 2.9, ff_cold
+       13.3, ff_hot 28.7 %; 2.5 pF: 8.9, 30.7, 40.6, 14.3, 11.7 %. The datasheet's plot
+       ``doc/datasheet_model_2p5pf.png`` (model over transistors at the worst corner at
+       2.5 pF); ``tests/model.test`` 5.1-7.3 (the fit at two generated operating points,
+       the CM limit off zero, final values, the error table, the start nodes); the
+       replays in ``doc/failures.md``.
    * - ZR-2
      - C1 3.3 pF leaves z/p2 2.32 (ss_hot), 2.21 (ss_cold), 2.11 (tt) on the stage's loop; at
        1.5 pF the step turns back by +0.89 mV at 28 ns after entering the band (ss_hot), at
@@ -427,7 +435,8 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        0.12 MHz at ff_cold; tcltest model-3.5).
      - ``signoff sim`` of the settle, model, noise, current and loaded OTA benches at the
        five corners with C1 4.1 pF and the repaired bias (``doc/failures.md``, Bias and
-       zero placement); @ZR2RUN@
+       zero placement); clean-clone ``.ci/run`` at 4b090dc (C1 3.3 pF): z/p2 1.44-2.32 (pending), the
+       turn after the first entry at 1.5 pF 0.06-0.94 mV (tt the worst; pending).
    * - ZR-3
      - Bias at ss, 0 C, 1.62 V: leg H's xph1 at Vsd 0.124 V against Vdsat 0.273 V, 18.0 of
        its 20 uA, vbc following vdd.
@@ -442,7 +451,8 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        ff_cold (15.7 % with vbc and vbp kept near today's): not in the netlist until the
        model follows the transistors at ff. bias_sat on ``signoff/pending``.
      - ``signoff sim signoff/gainstage.toml bias`` at the five corners, the cell as it
-       stands: @ZR3RUN@; the repairs' figures in ``doc/failures.md`` (Bias and zero
+       stands: -155 (tt), -298 (ss_hot), -261 (ss_cold), -144 (ff_cold), -166 mV (ff_hot) in the
+       clean-clone ``.ci/run`` at 4b090dc (pending); the repairs' figures in ``doc/failures.md`` (Bias and zero
        placement).
    * - ZR-4
      - ``benches/cmfb.sp``'s header said 3 ns before phi2 falls where the code reads 0.5 ns;
@@ -458,4 +468,4 @@ A fix or covering run still to come reads **open**, with what the finding needs.
      - ss_cold (C1 3.3 pF): loop, noise and psrr (nominal and two samples) print the same
        figures before and after (vn_uv 274.69 uV, pm_diff 83.039 deg, psrr 65.826 dB);
        ``signoff sim signoff/ncff_ota.toml ota_ext --corner tt``: f_u 250.8 MHz;
-       @ZR4RUN@
+       ``make corners-extra`` at 4b090dc: ``doc/corners-extra.md`` (22 crossings, schematic).

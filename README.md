@@ -57,7 +57,7 @@ printed in the run named under Results.
 
 ## Results
 
-Figures from `.ci/run` (`make test`) on a clean clone at commit bc86ced, run `signoff run
+Figures from `.ci/run` (`make test`) on a clean clone at commit 4b090dc, run `signoff run
 signoff/gainstage.toml` at the five corners of the specification's lock (tt; ss 1.62 V at 0
 and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted** ncff_ota and sc_cmfb (drawn
 by `make layout`, capacitance extracted by Magic), with bias, clkdrv, caparray and the
@@ -95,7 +95,15 @@ tt and ss (2.32 at ss_hot, pending). Three planted faults are caught: p2_delay_m
 (handoff_margin), inputs_swapped (layout, function) and c1_doubled (model_zero_above_p2).
 The largest turn of the output after its first entry into the 1 mV band is 0.04-0.43 mV at
 1 pF; at 1.5 pF it reaches 0.94 mV (tt), so there the settling time sits next to a
-1 mV undershoot.
+1 mV undershoot (row excursion_1p5pf, at most 0.5 mV: pending). The bias cell's least
+|Vds| - |Vdsat| is -298 mV (ss_hot; row bias_sat, at least 50 mV: pending): leg H and every
+self-cascode's lower device work in triode. The model at 2.5 pF of load a side (row
+model_settle_2p5pf, at most 15 %) is 10.4-35.0 % off (ff_cold the worst; pending). A
+repaired bias cell (bias_sat 81.5 mV) and C1 at 4.1 pF (z/p2 1.15-1.90, excursion 0.39 mV)
+met bias_sat, excursion_1p5pf and the zero's rows, and are not in the netlists: they moved
+the locked model row past 15 % at ff (16.9 % at ff_cold with the bias alone, 28.7 % at
+ff_hot with both), and the model does not yet follow the transistors there
+(`doc/failures.md`, Bias and zero placement).
 
 The drawn cells alone (their own configurations, same run): ncff_ota passes DRC, LVS and
 its row (f_u 192-333 MHz extracted on the stage's load, limit 150 MHz; 18,788 um^2);
@@ -106,13 +114,13 @@ saturation margins at ss_cold 86-591 mV; f_p2 16.2 MHz at ss_hot misses its 30 M
 zero placement z/p2 1.43-2.17 misses its 2 at ss and tt (pending).
 
 The load (`make sweep-load`, `doc/sweep-load.md`, extracted core, transistors and model at
-0.5-5 pF, run at bc86ced): 40 ns holds at every corner up to 2.5 pF of next-stage sampling
+0.5-5 pF, run at @SWEEPCOMMIT@): 40 ns holds at every corner up to 2.5 pF of next-stage sampling
 capacitance per side and breaks at 3 pF at ss_cold (40.7 ns); the model is more than 15 %
 off the transistors at 17 of the 40 points (none at 1 pF, where the row judges it).
 
 Crossings of the ranges that the lock does not hold (sf, fs, ss and ff at both supplies
 and passive corners, tt at 1.62 V) are in `doc/corners-extra.md`, from the schematic
-(`make corners-extra` at d41d1ca, on the first-cut output branch; not made again since).
+(`make corners-extra` at 4b090dc).
 Everything not met or not built is listed with its figure and reason in `signoff/pending`.
 
 ## Set-up
@@ -165,7 +173,8 @@ runs the stage, settle, noise, OTA, switch, clock-driver and CMFB benches the sa
 `make model` (CORNER one of the lock's corners, default tt) draws the layouts, runs the
 command bench `model` (`model/bench.tcl`) through `signoff sim` on the extracted core and
 prints the model's parameters, each with the bench that gave it, and its settling against
-the transistors' (`settle_err_pct`, row `model_settle`).
+the transistors' (`settle_err_pct`, row `model_settle`), the held loop's fits at each step's
+settled output and both steps' errors, transistors and model, at 10-30 ns after the edge.
 `make test` draws the layouts, runs the tcltest suite of the Tcl measurements in `meas/`
 (`tests/`), then `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`. CI (`.ci/run`) calls `make test`.
@@ -186,8 +195,10 @@ single bench can be run while designing with `signoff sim signoff/gainstage.toml
 - `spice/` cells and the stage; `benches/` plain ngspice decks (stage, settle, gain,
   loop, noise, psrr, offset, current; the OTA (its devices in `ota.sp`, its gain on the
   stage's own load in `ota_loaded.sp` and `ota_ext.sp`), CMFB (the cell in the stage),
-  switch and clock-driver block benches; shared sources in `clocked.inc`, the next stage's sampler in
-  `next_stage.inc`, the held-amplify fixtures in `held_p2.inc`)
+  bias (each device's saturation margin), switch and clock-driver block benches; shared
+  sources in `clocked.inc`, the next stage's sampler in `next_stage.inc`, the held-amplify
+  fixtures in `held_p2.inc` (with a differential output target), the outputs' 1 F drive
+  for beta in `beta_drive.inc`)
 - `layout/` the Magic Tcl scripts of the drawn cells; `scripts/layout.sh` runs them,
   `scripts/layout_png.py` makes the pictures in `doc/`
 - `tests/faults/` the planted faults (patches applied by signoff to a copy)

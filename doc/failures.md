@@ -312,6 +312,13 @@ above), 31.3 % with the near-today bias. The repaired bias with C1 3.3 pF left t
 0.76 mV (tt, 1.5 pF) and z/p2 at 2.26. Open: model_zero_near_p2, ota_zero_placement and
 excursion_1p5pf on signoff/pending, until the model follows the transistors at ff.
 
+**Off the lock's corners the step rings through the band: the turn after the first entry at
+1.5 pF is 5.5 mV at ss, 0 C, 1.98 V and 5.8 mV at ss, 110 C, 1.98 V, low passives**
+(`make corners-extra` at 4b090dc, schematic, C1 3.3 pF): overshoot 75-110 mV, settling still
+22-26 ns. Low MIM values shrink C1 and raise the zero further above the output pole than at
+the lock's corners. Open with excursion_1p5pf; the C1 placement above is the repair that
+waits for the model.
+
 **The settle bench's first step is the slow one at ff_hot because it is the first.** With
 the input order swapped (-1 V first) the first step took 16.8 ns and the second 14.2 ns
 (17.3 and 12.4 in the bench's order; C1 4.1 pF, ff_hot). A 0.5 pF decoupling capacitor on
