@@ -114,9 +114,11 @@ saturation margins at ss_cold 86-591 mV; f_p2 16.2 MHz at ss_hot misses its 30 M
 zero placement z/p2 1.43-2.17 misses its 2 at ss and tt (pending).
 
 The load (`make sweep-load`, `doc/sweep-load.md`, extracted core, transistors and model at
-0.5-5 pF, run at @SWEEPCOMMIT@): 40 ns holds at every corner up to 2.5 pF of next-stage sampling
+0.5-5 pF, run at 4b090dc): 40 ns holds at every corner up to 2.5 pF of next-stage sampling
 capacitance per side and breaks at 3 pF at ss_cold (40.7 ns); the model is more than 15 %
-off the transistors at 17 of the 40 points (none at 1 pF, where the row judges it).
+off the transistors at 17 of the 40 points (none at 1 pF, where the row judges it; there it
+is 2.5-13.2 %, not within the 5 % aimed at). Circuit and model are those of the run at
+bc86ced, and the figures are the same.
 
 Crossings of the ranges that the lock does not hold (sf, fs, ss and ff at both supplies
 and passive corners, tt at 1.62 V) are in `doc/corners-extra.md`, from the schematic
