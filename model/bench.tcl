@@ -146,21 +146,33 @@ proc bench::Pair {log} {
     return [list [dict get $side xpo] [dict get $side xno]]
 }
 
-# bench::Vl log pair -- V_L = I_tail/gm1 (V) from the AC run's printed operating point:
-# I_tail the sum of |id| over the pair, gm1 the mean over the two sides of each side's summed
-# gm (the differential transconductance d(i1 - i2)/d(v1 - v2) of the balanced pair).
-proc bench::Vl {log pair} {
+# bench::Printed log re -- the lines of an ngspice log that match re, whose last capture is
+# a number and whose others name it: a dict {name... -> number}. A name printed twice or a
+# value that is not a number is an error.
+proc bench::Printed {log re} {
     set f [open $log]
     set text [read $f]
     close $f
     set got [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^@(m\.\S+)\[(id|gm)\]\s*=\s*(\S+)\s*$} $line -> n p x]} {
-            if {[dict exists $got $n $p]} { error "$n $p printed twice in $log" }
-            if {![string is double -strict $x] || $x != $x} { error "$n $p is not a number: \"$x\"" }
-            dict set got $n $p $x
+        set caps [lrange [regexp -inline $re $line] 1 end]
+        if {![llength $caps]} continue
+        set x [lindex $caps end]
+        set name [lrange $caps 0 end-1]
+        if {[dict exists $got {*}$name]} { error "[join $name { }] printed twice in $log" }
+        if {![string is double -strict $x] || $x != $x} {
+            error "[join $name { }] is not a number: \"$x\""
         }
+        dict set got {*}$name $x
     }
+    return $got
+}
+
+# bench::Vl log pair -- V_L = I_tail/gm1 (V) from the AC run's printed operating point:
+# I_tail the sum of |id| over the pair, gm1 the mean over the two sides of each side's summed
+# gm (the differential transconductance d(i1 - i2)/d(v1 - v2) of the balanced pair).
+proc bench::Vl {log pair} {
+    set got [Printed $log {^@(m\.\S+)\[(id|gm)\]\s*=\s*(\S+)\s*$}]
     set itail 0.0
     set gms {}
     foreach names $pair {
@@ -217,18 +229,7 @@ setplot $heldop
 # bench::OpNodes log names -- {name volts ...} of "v(name) = x" lines of an ngspice log, each
 # name exactly once.
 proc bench::OpNodes {log names} {
-    set f [open $log]
-    set text [read $f]
-    close $f
-    set got [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> n x]} {
-            if {$n ni $names} continue
-            if {[dict exists $got $n]} { error "v($n) printed twice in $log" }
-            if {![string is double -strict $x] || $x != $x} { error "v($n) is not a number: \"$x\"" }
-            dict set got $n $x
-        }
-    }
+    set got [Printed $log {^v\(([^)]+)\)\s*=\s*(\S+)\s*$}]
     set out {}
     foreach n $names {
         if {![dict exists $got $n]} { error "no v($n) in $log" }
