@@ -400,7 +400,16 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        Model): the model's coefficients straight lines in vo between the three fits
        (111-132 % at ff at 1 pF); the slew read after S4's charge step; that slew with a
        tanh first stage; a jump of the output at the start of p2 from S4's and the next
-       stage's charge sharing (ff_hot within 15 % only with ff_cold at 28-34 %). A small
+       stage's charge sharing (ff_hot within 15 % only with ff_cold at 28-34 %); a tanh
+       first stage at the bench's V_L, the +1 V settled point's fit, and both together,
+       replayed on both circuits (C1 3.3 pF: tanh 1.5 % at ff_cold but 32.5 % at ss_cold;
+       C1 4.1 pF with the repaired bias at 1 pF: tanh 19.1-83.4 %, the settled
+       point's fit 14.6-107 %). The transistors' traces show
+       the first stage slewing at ff_cold (the steps of twice full scale at 0.21-0.30 V/ns
+       at 1 and 2.5 pF alike), the feedforward gates' common mode 25-35 mV low through the
+       large part of the step, the OTA input 45-58 mV behind beta (2 vs - vod) at ss_cold
+       (not S2: a PMOS in S2 moved it by a fifth), and at 2.5 pF the next stage's held
+       charge starting the -1 V step 1 ns late. A small
        step on the loop held at +1 V decays in 3.4 ns where the transistors' tail takes
        about 7 ns: the tail comes from common-mode and bias states (o1 CM, cmc1, vbc, vbp)
        that the unequal output branches turn into differential error, and at ff_hot from
@@ -415,7 +424,10 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        ``doc/datasheet_model_2p5pf.png`` (model over transistors at the worst corner at
        2.5 pF); ``tests/model.test`` 5.1-7.3 (the fit at two generated operating points,
        the CM limit off zero, final values, the error table, the start nodes); the
-       replays in ``doc/failures.md``.
+       replays in ``doc/failures.md``; ``signoff sim signoff/gainstage.toml model`` at
+       3aa1007 and on the repaired circuit, each run folder's files replayed with the three
+       forms, the transient run again with the OTA's inner nodes written
+       (``doc/failures.md``, Model, three more forms).
    * - ZR-2
      - C1 3.3 pF leaves z/p2 2.32 (ss_hot), 2.21 (ss_cold), 2.11 (tt) on the stage's loop; at
        1.5 pF the step turns back by +0.89 mV at 28 ns after entering the band (ss_hot), at

@@ -264,6 +264,54 @@ floating node) is the reading left, not checked. The model files are unchanged; 
 4.1 pF the locked row would miss at ff_hot (28.7 %), so the netlists keep C1 at 3.3 pF (Bias
 and zero placement, below).
 
+**Three more forms replayed on the bench's own files, on both circuits: none kept.**
+`signoff sim signoff/gainstage.toml model` at 3aa1007 (C1 3.3 pF, the bias as it stands)
+and on the repaired bias with C1 4.1 pF (the cells of the repair in a scratch copy), then
+the model's equations run again on each run folder's parameter and stimulus files (the
+tanh form on C1 3.3 pF in Icarus, the other cells in a scratch copy of the equations that
+gave the bench's own figures to 0.01 ns and the tanh form's to 0.1 point; not kept);
+settle_err_pct at 1 pF for tt, ss_hot, ss_cold, ff_cold, ff_hot, then at 2.5 pF:
+
+| form | C1 3.3 pF, 1 pF | 2.5 pF | C1 4.1 pF, repaired bias, 1 pF | 2.5 pF |
+|---|---|---|---|---|
+| the model (vod = 0 fit, linear) | 9.3, 2.5, 11.4, 13.2, 4.1 | 15.4, 11.3, 28.4, 35.0, 10.4 | 2.9, 11.6, 3.0, 13.4, 28.5 | 8.9, 30.7, 40.6, 14.3, 11.7 |
+| first stage A1 V_L tanh(e/V_L), V_L = vl_mv | 6.6, 2.5, 32.5, 1.5, 12.9 | 16.3, 14.2, 45.1, 23.4, 24.4 | 19.9, 19.1, 29.9, 67.0, 83.4 | 9.9, 26.6, 40.0, 35.0, 4.1 |
+| linear, the +1 V settled point's fit | 5.1, 17.3, 13.7, 14.6, 22.5 | 8.2, 8.0, 31.5, 14.4, 19.7 | 14.6, 25.6, 20.8, 82.7, 107 | 8.0, 20.5, 17.9, 19.2, 20.1 |
+| tanh with the settled point's fit | 3.2, 2.5, 31.9, 44.3, 32.3 | 29.2, 29.4, 33.7, 18.3, 10.2 | not run | not run |
+
+Each form follows one of the transistors' mechanisms and loses another; with C1 at 4.1 pF
+(z/p2 1.15 at ff_cold) every slower first stage exposes the fitted doublet's slow root.
+What the transistors do, read on the model bench's transient with the OTA's inner nodes
+written (the same deck, run again in a copy of its run folder):
+
+- ff_cold, 1 pF: the first stage slews. The OTA input is 0.29 V at 1 ns after the edge,
+  three times V_L, and o1's difference moves at about 30 mV/ns (I_tail over C1 and the
+  common source's gate, each side), from +38 mV (the gap's kick) to its final -103 mV by
+  7 ns. The output rises 0.25 V/ns at 1-1.5 ns and 0.13 V/ns at 3-5 ns, where the linear
+  model runs 0.47 V/ns. The steps of twice full scale hold 0.21-0.30 V/ns from 1.5 to 6 ns
+  at every corner, at 1 and at 2.5 pF alike: the first stage's limit (w_p1 A1 V_L,
+  0.30 V/ns at ff_cold), not the output's current. The tanh form reproduces this (1.5 %).
+- ff_cold: the feedforward gates' common mode falls 90 mV in the gap (0.663 to 0.572 V)
+  and is still 25-35 mV low from 1 to 5 ns, which lowers the feedforward path's gain
+  while the step is large.
+- ss_cold, 1 pF: the OTA input lags beta (2 vs - vod) by 45-58 mV from 2 to 5 ns, then
+  19 mV at 8 ns and 7 mV at 10 ns, close to -0.6 ns times dvod/dt; not at tt or ff (within
+  1 mV after 1.5 ns). The held loop's beta is flat there (0.4496 at 10 MHz, 0.4528 at
+  31.6 MHz). S2 is an NMOS alone and the bottom plate of Cs starts at vcm + 0.25 V, where
+  that NMOS is nearly off at ss, 0 C, 1.62 V; with a PMOS in S2 (wp 60 um) the lag fell by
+  about a fifth and the step settled in 24.03 ns against 24.21: not the cause. S2 is
+  unchanged (it becomes three switches a side in the residue mode).
+- tt, 2.5 pF: the -1 V step starts about 1 ns late (its error still -1017 mV at 1.5 ns,
+  the +1 V step's -668 mV): the next stage's sampling capacitor holds the previous +1 V
+  output when its input switch closes. The transistors overshoot 43 and 71 mV at
+  10-12 ns, the tanh model 27 mV; the settled point's fit puts the output pole at
+  16.2 MHz against 17.3 MHz at vod = 0.
+
+The model stays as it is. A form that follows the transistors needs at least the first
+stage's slewing, the feedforward gates' common mode, the input lag at ss and the next
+stage's held charge, and the settling time still turns on which side of the 1 mV band a
+1-2 mV tail sits.
+
 ## Bias and zero placement (ZR-2, ZR-3)
 
 Figures from `signoff sim signoff/gainstage.toml bias|settle|model --corner C` (extracted
