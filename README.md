@@ -57,9 +57,9 @@ printed in the run named under Results.
 
 ## Results
 
-Figures from `.ci/run` (`make test`) on a clean clone at commit 4b090dc, run `signoff run
-signoff/gainstage.toml` at the five corners of the specification's lock (tt; ss 1.62 V at 0
-and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted** ncff_ota and sc_cmfb (drawn
+Figures from `.ci/run` (`make test`) on a clean clone at commit 7463f4c (exit 0 in 1571 s),
+run `signoff run signoff/gainstage.toml` at the five corners of the specification's lock
+(tt; ss 1.62 V at 0 and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted** ncff_ota and sc_cmfb (drawn
 by `make layout`, capacitance extracted by Magic), with bias, clkdrv, caparray and the
 stage's switches from their schematics (signoff's table words this "on the schematic",
 since some cells have no layout); the model row compares the **model** with those

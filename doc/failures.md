@@ -521,6 +521,14 @@ to outn, gain error 0.50 % at tt on the extracted core (row 0.4 %).
 
 ## Benches
 
+**make test took past 25 minutes once the model bench ran at 2.5 pF too.** The clean-clone
+`.ci/run` at 4b090dc took 47.8 min with `make corners-extra` beside it; at 3aa1007, with the
+machine to itself, the gainstage configuration's spec check alone took 1863 s, its ten
+model-bench runs (about 5 min each, one ngspice after another inside each) starting after
+the short ones. Fix: the model bench first of the benches in signoff/gainstage.toml. Clean
+clone at 7463f4c, machine to itself: spec 1051 s, faults 435 s, the whole `.ci/run` 1571 s
+(apt-get included), so `make test` still sits near or just past the 25 minutes aimed at.
+
 **benches/ota.sp voided on the extracted OTA ("no such device m.xota.xm12").** It reads
 the feedforward device by name, and extraction renumbers devices. Fix: the OTA's AC
 figures on the extracted netlist come from benches/ota_ext.sp (signoff/ncff_ota.toml);
