@@ -413,8 +413,12 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        step on the loop held at +1 V decays in 3.4 ns where the transistors' tail takes
        about 7 ns: the tail comes from common-mode and bias states (o1 CM, cmc1, vbc, vbp)
        that the unequal output branches turn into differential error, and at ff_hot from
-       the order of the steps (the first after idle is the slow one). The model keeps the
-       vod = 0 fit. Row ``model_settle_2p5pf`` (2.5 pF, every corner) on
+       the order of the steps (the first after idle is the slow one: the -1 V step's
+       output is held back by the next stage's held charge while o1 runs ahead, so its
+       slow tail is a third as large). A tanh first stage with the slew read 2 ns after
+       the edge keeps the 1 pF row only with V_L doubled, which o1's traces do not
+       support (1.1-1.2 V_L), and leaves 2.5 pF at 26-46 % at ss_cold. The model keeps
+       the vod = 0 fit. Row ``model_settle_2p5pf`` (2.5 pF, every corner) on
        ``signoff/pending``, with model-target.
      - Clean-clone ``.ci/run`` at 4b090dc (extracted core, C1 3.3 pF): model_settle
        2.5-13.2 % at 1 pF (ff_cold the worst); model_settle_2p5pf tt 15.5, ss_hot 11.3,

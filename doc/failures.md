@@ -312,6 +312,43 @@ stage's slewing, the feedforward gates' common mode, the input lag at ss and the
 stage's held charge, and the settling time still turns on which side of the 1 mV band a
 1-2 mV tail sits.
 
+**The order effect at ff_hot with C1 4.1 pF is the next stage's held charge, read on o1;
+and a tanh first stage with the stage's own slew, replayed: none kept.** The model bench's
+transient at ff_hot on the repaired bias with C1 4.1 pF, run again in a copy of its run
+folder with o1, the feedforward gates and the bias nodes written:
+- At 1 ns after the edge the -1 V step's output is still at -0.018 V, while the +1 V step's
+  is at +0.249 V. The -1 V step follows the +1 V step, and the next stage's capacitors
+  still hold its output.
+- In that delay the OTA input stays larger (-0.433 V against +0.330 V at 1 ns), so o1 runs
+  ahead. o1's difference, as a fraction of its final value, is 0.74 against 0.67 at 5 ns
+  and 0.96 against 0.91 at 8 ns.
+- So the -1 V step's slow tail is smaller: -7.2 mV against -20.0 mV at 10 ns. It settles in
+  12.4 ns, against 17.3 ns for the step after idle.
+- The order effect is the held charge acting through the first stage's slewing, not a
+  temperature-dependent state. o1 moves at most 28-29 mV/ns there, 0.25 V/ns at the
+  output's scale, which is 1.1 times the tanh form's w_p1 A1 V_L.
+- The linear model with the held charge as a jump of the output at the start of p2 (k =
+  0.2-0.35 of the previous output) puts the -1 V step at 57-77 % off at ff_hot. Its first
+  stage keeps up whatever the output does.
+
+Then the model's equations were replayed (a scratch Python copy, which gave the bench's own
+figures to 1 point at every corner) with a tanh first stage at m V_L and the slew read
+from the steps of twice full scale as the fastest 1 ns starting 1.5 or 2 ns after the edge
+(0.24-0.38 V/ns, against 0.62-0.96 V/ns from the edge). The figures are signed errors of
+the model's settling time, on the present circuit's run folders:
+
+| m, slew from | worst at 1 pF | worst at 2.5 pF |
+|---|---|---|
+| linear, 2 ns | +19 % ff_cold (the first stage winds up under the slew limit) | -28 % ss_cold |
+| 1, 2 ns | -24 % ss_cold, -23 % ff_hot | -45 % ss_cold |
+| 1.5, 2 ns | -34 % ff_cold | -34 % ss_cold |
+| 2, 2 ns | -12 % ss_cold (tt -2, ss_hot +5, ff_cold -7, ff_hot +4) | -31 % ff_cold, ss_cold |
+| 3, 2 ns | +10 % ff_cold | -33 % ff_cold |
+
+Only m = 2 keeps the 1 pF row, and the circuit gives no ground for it: o1's traces put the
+first stage's limit at 1.1-1.2 V_L. At 2.5 pF every form stays 26-46 % off at ss_cold, where
+the transistors take 35.7 ns and every form takes 19-27 ns. None was put in the model.
+
 ## Bias and zero placement (ZR-2, ZR-3)
 
 Figures from `signoff sim signoff/gainstage.toml bias|settle|model --corner C` (extracted
