@@ -2,9 +2,12 @@
 * 1.25 pF, not the plan's 0.75 pF, for noise: 398 -> 362 uV at ss 110 C with low MIM (LR-7).
 * Top plates (smaller parasitic) on xp, xn, the OTA inputs.
 * Common centroid on a 5 x 3 grid: each capacitor's three units centre on (2, 1); three
-* dummies, both plates on vss, are drawn in the layout only.
+* dummies, both plates on vss, are drawn in the layout only (layout/caparray.tcl, which
+* reads the units' size and place from the names below: xuCR in column C, row R).
+* Wiring capacitance comes from extraction; the estimates it replaced were 15 fF a bottom
+* plate and 8 fF a top plate.
 
-.subckt caparray xp xn bsp bfp bsn bfn
+.subckt caparray xp xn bsp bfp bsn bfn vss
 * row y=0:  dummy  Csp    Cfp    Csn    Cfn
 xu10 xp bsp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xu20 xp bfp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
@@ -21,13 +24,4 @@ xu12 xn bfn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xu22 xp bsp sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 xu32 xn bsn sky130_fd_pr__cap_mim_m3_1 w=14.28 l=14.28
 
-* ---- parasitics (estimate, until extraction) ----
-* bottom plates: metal 3 over field, about 5 fF a unit (3 units each)
-cb1 bsp 0 15f
-cb2 bfp 0 15f
-cb3 bsn 0 15f
-cb4 bfn 0 15f
-* top plates: the metal-4 strap joining three units and running to the OTA input
-ct1 xp 0 8f
-ct2 xn 0 8f
 .ends caparray

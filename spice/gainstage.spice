@@ -19,7 +19,7 @@ xota xn xp voutp voutn cmc1 cmc2 o1p o1n gfp gfn p1e p1eb vbn vbc vbp vff vdd vs
 
 xclk phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss clkdrv
 xbias iref vbn vbc vbp vcmi vff vdd vss bias
-xcap xp xn bsp bfp bsn bfn caparray
+xcap xp xn bsp bfp bsn bfn vss caparray
 
 * Switch sizes (tgate wn/wp, um) from benches/tgate_ron.sp at ss_cold, 1.62 V (DR-10).
 * S1 (p1d): 0.55-1.05 V; 3.4 kOhm at ss_cold, tau 4.2 ns on 1.25 pF
