@@ -8,29 +8,34 @@
 # instance name: xuCR stands in column C, row R, its nodes (top plate, bottom plate) as
 # the netlist gives them. A grid place with no instance holds a dummy.
 #
-# Floor plan (um at 14.28 um units; columns 0-4 left to right, rows 0-2 bottom to top):
-#       y            row  units (top plate / bottom plate)
-#   58.4-64.0   ch3       row 2's bottom-plate tracks (metal 2), vss outermost
-#   43.7-58.4   row 2     Cfp  Cfn  Csp  Csn  dummy
-#   42.5-43.7             gap (1.2)
-#   27.8-42.5   row 1     Csn  Cfn  dummy Csp Cfp
-#   20.6-27.8   ch1       row 1's bottom-plate tracks
-#    5.8-20.6   row 0     dummy Csp Cfp  Csn  Cfn
-#    0.0-5.8    ch0       row 0's bottom-plate tracks, vss outermost
+# Floor plan (um at 14.28 um units, printed again by each run; columns 0-4 at x = 0,
+# 17.34, ... 69.36, rows 0-2 bottom to top):
+#       y            row   units (top plate / bottom plate)
+#   56.9-62.3   ch2        row 2's bottom-plate tracks (metal 2)
+#   42.2-56.9   row 2      Cfp  Cfn  Csp  Csn  dummy
+#   41.0-42.2              gap (1.2)
+#   26.3-41.0   row 1      Csn  Cfn  dummy Csp Cfp
+#   19.9-26.3   ch1        row 1's bottom-plate tracks
+#    5.3-19.9   row 0      dummy Csp Cfp  Csn  Cfn
+#   -0.2-5.3    ch0        row 0's bottom-plate tracks
 #   Units 1.2 apart in x. Even columns are the generator's unit turned sideways, so that
 #   the bottom plates' metal-4 contact strips face each other across columns 1-2 and 3-4
-#   and face the bus on the left, and a top plate never stands next to another unit's
-#   bottom-plate strip; the top plates face each other across columns 0-1 and 2-3, and
-#   column 4's faces the spines on the right.
+#   and face the bus on the left, and no top plate stands next to another unit's strip;
+#   the top plates face each other across columns 0-1 and 2-3, and column 4's faces the
+#   spines on the right. The turned units' capacitors sit 1.46 um right of the others',
+#   so Cfp (all in even columns) centres 0.97 um right of Cs and Cfn.
 #   Bottom plates (left, where the switches stand): each unit's metal-3 plate has a tab
-#   into its row's channel and a via2 onto its net's metal-2 track there (bsp bfp bsn bfn
-#   vss from the row outward); each track runs left to its net's metal-3 line, the five
-#   lines side by side left of column 0 (bsp inner ... vss outer). The ports are on them.
+#   into its row's channel and two via2 onto its net's metal-2 track there (vss bsp bfp bsn
+#   bfn from the row outward, vss between the plates and the rest); each track runs left
+#   to its net's metal-3 line, five lines left of column 0 (vss inner ... bfn outer,
+#   x = -9.7 .. -16.1), which hold the ports.
 #   Top plates (right, towards the OTA's inputs): per row one metal-5 track for xp (3 um
 #   above the row's middle) and one for xn (3 um below), over the units, with a via4 onto
-#   each own unit's top plate; right of column 4 each net has a vertical metal-4 spine
-#   that joins its three tracks and holds its port. No top-plate metal runs over a
-#   channel or along the top or bottom edge, which stay free for outputs and clocks.
+#   each own unit's top plate; right of column 4 (x = 81.1 and 83.7) each net has a
+#   vertical metal-4 spine that joins its three tracks and holds its port. Each track
+#   crosses as many bottom-plate strips of its side's Cs as of its Cf. No top-plate metal
+#   runs over a channel or along the top or bottom edge, which stay free for outputs and
+#   clocks.
 #   Dummies: the top plate joined to its own bottom-plate strip on metal 4, the plate's
 #   tab on the vss track.
 
@@ -144,7 +149,6 @@ set GY   1.2    ;# plate to plate in y where no channel: capm 1.4 from the other
 set TP   1.0    ;# track pitch in a channel (metal 2 0.5 wide, 0.5 apart)
 set T0   1.0    ;# first track's centre from its row's plate edge
 set TAB  1.0    ;# tab width (metal 3), two via2 cuts side by side
-set EDGE 0.55   ;# outermost track edge to the cell's edge
 set KEEP 1.15   ;# a tab's end to the other row's plate: that row's capm 1.35 away (capm.11)
 set LW   0.8    ;# bus line width (metal 3), LP apart
 set LP   1.6
@@ -158,7 +162,7 @@ set SP   1.2
 # ---------------------------------------------------------------- coordinates
 set nb [llength $bots]
 set reach [expr {$T0 + ($nb - 1) * $TP + 0.25}]   ;# the channel's depth used by tracks and tabs
-set HE [expr {$reach + $EDGE}]                    ;# a channel at the cell's edge
+set HE $reach                                     ;# a channel at the cell's edge
 set HC [expr {$reach + $KEEP}]                    ;# a channel between two rows
 # row r's tabs go down (-1), the top row's up (+1)
 proc dir {r} { return [expr {($r == $::nrow - 1 && $::nrow > 1) ? 1 : -1}] }
@@ -168,7 +172,6 @@ for {set r 0} {$r < $nrow} {incr r} {
     set yr($r) [expr {$y + $hy}]
     set y [expr {$y + 2 * $hy}]
 }
-set ytop [expr {$y + ([dir [expr {$nrow - 1}]] > 0 ? $HE : 0)}]
 set px [expr {2 * $hx + $GX}]
 for {set c 0} {$c < $ncol} {incr c} {
     set xc($c) [expr {$c * $px}]
@@ -221,10 +224,11 @@ dict for {key xs} $trackx {
     via via2 $xl($b) $yt
     lappend yl($b) $yt
 }
-foreach b $bots {
+# the ports about the lines' middle, 4 um apart in y so that their names stay apart
+foreach b $bots j [lsearch -all $bots *] {
     set ys [lsort -real $yl($b)]
     rect metal3 [expr {$xl($b) - $LW/2}] [expr {[lindex $ys 0] - 0.4}] [expr {$xl($b) + $LW/2}] [expr {[lindex $ys end] + 0.4}]
-    set portat($b) [list metal3 $xl($b) [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]]
+    set portat($b) [list metal3 $xl($b) [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0 + ($j - ($nb - 1) / 2.0) * 4.0}]]
 }
 
 # ---------------------------------------------------------------- top plates
@@ -287,8 +291,12 @@ foreach key [lsort [array names cx]] {
     puts "centroid [join [split $key ,] /] ($n units): ([fmt [expr {[tcl::mathfunc::double [expr [join $cx($key) +]]] / $n}]],\
  [fmt [expr {[tcl::mathfunc::double [expr [join $cy($key) +]]] / $n}]])"
 }
+for {set r 0} {$r < $nrow} {incr r} {
+    puts "row $r: plates y [fmt [expr {$yr($r) - $hy}]] .. [fmt [expr {$yr($r) + $hy}]]"
+}
 select top cell
 lassign [box values] x0 y0 x1 y1
+puts "cell $cell: x [fmt [expr {$x0 / 200.0}]] .. [fmt [expr {$x1 / 200.0}]], y [fmt [expr {$y0 / 200.0}]] .. [fmt [expr {$y1 / 200.0}]]"
 puts "cell $cell: [fmt [expr {($x1 - $x0) / 200.0}]] x [fmt [expr {($y1 - $y0) / 200.0}]] um"
 drc style drc(full)
 drc check
