@@ -3,7 +3,7 @@
 
 Reads build/layout/CELL.gds (written by `make layout`) and writes doc/CELL_layout.png,
 the cell's generated picture (this script is its generator). Draws the SKY130
-layers that tell the floor plan: wells, diffusion, poly, local interconnect, metals 1-4
+layers that tell the floor plan: wells, diffusion, poly, local interconnect, metals 1-5
 and the MIM capacitor layer, each as a translucent fill, with the port labels.
 Runs under KLayout's Python module: $PYTHON_EXE scripts/layout_png.py CELL.
 """
@@ -24,9 +24,11 @@ LAYERS = [
     ((69, 20), 0xEF6C00, 2, "met2"),
     ((70, 20), 0x00838F, 2, "met3"),
     ((71, 20), 0xAD1457, 2, "met4"),
+    ((72, 20), 0x4E342E, 2, "met5"),
     ((89, 44), 0xF9A825, 3, "capm"),
 ]
-LABELS = [(68, 5), (69, 5), (70, 5), (71, 5), (68, 16), (69, 16), (70, 16), (71, 16)]
+LABELS = [(68, 5), (69, 5), (70, 5), (71, 5), (72, 5), (68, 16), (69, 16), (70, 16), (71, 16),
+          (72, 16)]
 
 
 def main():
