@@ -5,8 +5,9 @@ tgate_ron: on-resistance of each switch position against the level it passes
 
 .include ../spice/tgate.spice
 
-* widths (um), as in spice/gainstage.spice, ncff_ota.spice (S6, the feedforward refresh)
-* and sc_cmfb.spice (CMFB); reasons beside each switch there
+* widths (um), as in spice/stage_switches.spice (S1, S2, S4, S5), gainstage.spice (S3),
+* ncff_ota.spice (S6, the feedforward refresh) and sc_cmfb.spice (CMFB); reasons beside
+* each switch there
 .param w_s1n=75   w_s1p=75
 .param w_s2n=60   w_s2p=0.42
 .param w_s3n=50   w_s3p=75

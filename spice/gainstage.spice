@@ -21,27 +21,13 @@ xclk phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss clkdrv
 xbias iref vbn vbc vbp vcmi vff vdd vss bias
 xcap xp xn bsp bfp bsn bfn vss caparray
 
-* Switch sizes (tgate wn/wp, um) from benches/tgate_ron.sp at ss_cold, 1.62 V (DR-10).
-* S1 (p1d): 0.55-1.05 V; 3.4 kOhm at ss_cold, tau 4.2 ns on 1.25 pF
-xs1sp vinp bsp p1d p1db vdd vss tgate wn=75 wp=75
-xs1fp vinp bfp p1d p1db vdd vss tgate wn=75 wp=75
-xs1sn vinn bsn p1d p1db vdd vss tgate wn=75 wp=75
-xs1fn vinn bfn p1d p1db vdd vss tgate wn=75 wp=75
-* S2 (p2): Cs to vcm at 0.8 V, NMOS 0.7 kOhm; the PMOS adds nothing there
-xs2p bsp vcm p2 p2b vdd vss tgate wn=60 wp=0.42
-xs2n bsn vcm p2 p2b vdd vss tgate wn=60 wp=0.42
+* S1, S2, S4, S5 of both sides, one drawn cell (sizes and reasons there)
+xsw vinp vinn bsp bfp bsn bfn vcm voutp voutn p1d p1db p2 p2b vdd vss stage_switches
 * S3 (p1e): top plates to vcmi, kicked down to 0.75 V each sample; the NMOS carries the
 * kicked side (a PMOS alone was 40 kOhm at sf 0 C, err_mv 42 mV: LR-1). No wider: its
 * diffusion is OTA input capacitance
 xs3p xp vcmi p1e p1eb vdd vss tgate wn=50 wp=75
 xs3n xn vcmi p1e p1eb vdd vss tgate wn=50 wp=75
-* S4 (p2): 0.3-1.3 V inside the loop; 1.96 kOhm in the dead band at ss_cold (row
-* ron_s4_mid; 40/40 um was an 8 ns pole with Cf)
-xs4p bfp voutp p2 p2b vdd vss tgate wn=130 wp=130
-xs4n bfn voutn p2 p2b vdd vss tgate wn=130 wp=130
-* S5 (until p2): closed through the non-overlap gap, so the outputs never run open-loop
-* while the top plates float
-xs5 voutp voutn p2b p2 vdd vss tgate wn=60 wp=0.42
 
 * output CM sense (XR-1): Cr laid across in p1e, refreshed to (vcm, vbn) in p2; cmc2 drives
 * the NMOS loads and, through xmg in the OTA, the first-stage loads. The transfer ends with
