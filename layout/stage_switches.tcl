@@ -8,15 +8,22 @@
 #
 # Floor plan (um). x = 0 is the cell's axis: the p side (x < 0) is the mirror image of the
 # n side (x > 0), each p device the n device's generated cell turned sideways. S5, which
-# joins the two outputs, sits on the axis. y grows upward.
+# joins the two outputs, sits on the axis. y grows upward; the values in brackets are those
+# of the present sizes (62.6 x 27.0 um), printed again by each run.
 #
-#   top edge | bsp  bfp (m3)      facing the capacitor array      bfn  bsn (m3)     |
-#   band T   | m3 bars joining each bottom plate's two lines, the ports on them       |
-#   P row    | S2 S1s S1f S4 pfets | S5 pfet | S4 S1f S1s S2   one nwell, vdd rail on top|
-#   band M   | p2b, p1db, p1d, p2 buses (m2): nfet gates reach up, pfet gates down      |
-#   N row    | S2 S1s S1f S4 nfets | S5 nfet | S4 S1f S1s S2   vss rail at the bottom    |
-#   band B   | m3 joins (vin's two lines; S5 to its side's output), vcm bus (m2)        |
-#   0        | vcm? vinp voutp (m3)            axis            voutn vinn vcm (m3)       |
+#   top edge | bsp  bfp (m3)      facing the capacitor array      bfn  bsn (m3)   [27.0]|
+#   band T   | m3 bars joining each bottom plate's two lines, the ports on them         |
+#   P row    | S2 S1s S1f S4 pfets | S5 pfet | S4 S1f S1s S2  one nwell, vdd rail on top |
+#            |                                                          [16.1-25.9]     |
+#   band M   | p2, p1d, p1db, p2b buses (m2), from below: nfet gates reach up, pfet gates |
+#            | down; the clocks come in from the left edge              [12.6-15.6]     |
+#   N row    | S2 S1s S1f S4 nfets | S5 nfet | S4 S1f S1s S2  vss rail at the bottom     |
+#            |                                                          [2.3-12.0]      |
+#   band B   | m3 joins (vin's two lines; S5 to its side's output) [1.75], vcm bus (m2)  |
+#            | [0.75]                                                                   |
+#   0        | vinp voutp (m3)                  axis             voutn vinn vcm (m3)      |
+# Column centres [x = 0, 7.7, 15.9, 22.4, 28.4 a side], each column as wide as its wider
+# ring, rings 0.4 apart.
 # Columns from the axis outward, one tgate each; neighbours share a net, so each shared
 # pair of m3 lines is joined straight across:
 #   axis   S5   left line voutp, right line voutn (down into band B, across to col 0)
@@ -383,6 +390,8 @@ set errors [drc list count total]
 lassign [lmap v [box values] {expr {$v / 200.0}}] bx1 by1 bx2 by2
 puts [format "stage_switches: %.2f x %.2f um, DRC errors (Magic, full rules): %s" \
     [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] $errors]
+puts [format "  rows: N %.2f-%.2f, buses p2 %.2f p1d %.2f p1db %.2f p2b %.2f, P %.2f-%.2f, top %.2f" \
+    $n_bot $n_top $y_bus(p2) $y_bus(p1d) $y_bus(p1db) $y_bus(p2b) $p_bot $p_top $YT]
 foreach sw [list s5 {*}$names] {
     puts [format "  %-4s x %7.2f  nfet %s  pfet %s" $sw [expr {$sw eq "s5" ? 0 : $XC($sw)}] \
         [lrange $N($sw) 1 2] [lrange $P($sw) 1 2]]
