@@ -18,8 +18,8 @@ rphi2 phi2s phi2 50
 vper tper 0 {1/fclk}
 
 * gate loads of the switches on each output (spice/gainstage.spice, ncff_ota.spice,
-* sc_cmfb.spice), about 1.8 fF per um of gate at L = 0.15 um (W L Cox and both overlaps);
-* the cell holds its own estimate of the lines to them
+* sc_cmfb.spice), about 1.8 fF per um of gate at L = 0.15 um (W L Cox and both overlaps),
+* and the line from the cell to them (estimate: 15 fF each, outside the drawn cell)
 .subckt swloads p1e p1eb p1d p1db p2 p2b
 * p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8, CMFB transfer 4 x 16 and its PMOS dummy 20 um;
 * p1eb: S3 PMOS 2 x 75, S6 80, CMFB transfer 4 x 16 and its NMOS dummy 20 um
@@ -31,6 +31,13 @@ cp1db p1db 0 540f
 * S2 NMOS 2 x 60, S4 2 x 130 each device, CMFB refresh 4 x 16 um; p2b also S5 60 um
 cp2 p2 0 800f
 cp2b p2b 0 810f
+* the lines to the switches
+cwp1e p1e 0 15f
+cwp1eb p1eb 0 15f
+cwp1d p1d 0 15f
+cwp1db p1db 0 15f
+cwp2 p2 0 15f
+cwp2b p2b 0 15f
 .ends swloads
 
 xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv

@@ -5,6 +5,8 @@
 * always-on passgate and one inverter, so each switch's NMOS and PMOS gates swing together.
 * Targets (benches/clkdrv.sp): S3 before S1 >= 0.3 ns, non-overlap > 0.5 ns, skew <= 0.3 ns,
 * edges <= 1.5 ns. L = 0.15 but in the delay stages; PMOS/NMOS 2.4-2.5.
+* Drawn in layout/clkdrv.tcl: its wiring comes from extraction; the lines from its outputs
+* to the switches lie outside it and are estimated where it is used.
 
 .subckt clkdrv phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd vss lq=0.8
 
@@ -93,18 +95,4 @@ xdftn p1d dt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 xdftp p1d dt vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdfcn p1db dc vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdfcp p1db dc vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-
-* ---- output lines ----
-* estimate: the line from each final inverter to its row of switches, 15 fF each
-cwp1e p1e vss 15f
-* estimate: as for p1e
-cwp1eb p1eb vss 15f
-* estimate: as for p1e
-cwp1d p1d vss 15f
-* estimate: as for p1e
-cwp1db p1db vss 15f
-* estimate: as for p1e
-cwp2 p2 vss 15f
-* estimate: as for p1e
-cwp2b p2b vss 15f
 .ends clkdrv
