@@ -20,8 +20,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim corners-extra pex test test-meas signoff pending layout model sweep-load datasheet clean
 
-# the drawn cells of the core (layout/CELL.tcl, Magic in batch)
-LAYOUT_CELLS := ncff_ota sc_cmfb
+# the drawn cells (layout/CELL.tcl, Magic in batch)
+LAYOUT_CELLS := ncff_ota sc_cmfb clkdrv
 
 sim:
 	@tclsh scripts/sim.tcl '$(BENCH)' '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RC)' schematic \
