@@ -69,14 +69,15 @@ xqfcn p2b qc vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58
 xqfcp p2b qc vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * ---- p1d delay: en2 -> dl0 (starved) -> dl1 (dl1 = en2, delayed) ----
-* starved inverter, the delay of p1d behind p1e: long L = 1.3 at minimum width. The fall of
+* starved inverter, the delay of p1d behind p1e: long L = 0.8 at minimum width. The fall of
 * p1d (the edge that matters for S3 before S1) is the weak PMOS charging dl0; the rise, by
-* the NMOS, comes sooner. L = 1.3 gives about 0.7 ns at ff_cold (margin >= 0.3 ns) and
-* about 1.7 ns at ss_hot, leaving > 0.5 ns of the 2.5 ns input gap (50 % points)
-* as non-overlap to p2.
+* the NMOS, comes sooner. With the drawn cell's wiring on dl0 (about 4 fF, as much again
+* as the dl1 gate) L = 0.8 leaves margin >= 0.3 ns at ff_cold and > 0.5 ns of the 2.5 ns
+* input gap (50 % points) as non-overlap to p2 at ss; L = 1.3, right without wiring, let
+* p1d overlap p2 at ss_cold in the extracted cell.
 * Only dl0 is starved: the slow node then drives nothing but the small dl1 gate.
-xdl0n dl0 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdl0p dl0 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl0n dl0 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl0p dl0 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * normal inverter, same as xea2: restores a sharp edge on dl1 before the split into the p1d
 * pair, since a slow edge through the passgate and through the inverter arrives at
 * different times (skew)
