@@ -38,8 +38,11 @@ vphi2 phi2s phi2e pwl(
 + 1502n 0)
 rphi2 phi2s phi2 50
 * differential input: +0.5 V sampled 1000-1048 ns, -0.5 V sampled 1252-1300 ns; each
-* change falls in an amplify phase, with S1 open
-vdp vdps vdpe pwl(0 0 975n 0 976n 0.5 1150n 0.5 1151n -0.5)
+* change 1 ns after a phi2 edge, with S1 open, where a pipeline's previous stage resets its
+* output (RR-1). A change later in the amplify phase reaches the output through S1's
+* drawn fingers (26 fF from each input to each bottom plate): 4.6 mV for a 1 V
+* differential change at tt, gone in about 10 ns (doc/failures.md, Layout)
+vdp vdps vdpe pwl(0 0 951n 0 952n 0.5 1051n 0.5 1052n -0.5)
 bvip vips 0 v=v(vcms)+0.5*v(vdps)
 bvin vins 0 v=v(vcms)-0.5*v(vdps)
 rinp vips vinp 100

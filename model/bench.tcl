@@ -261,7 +261,7 @@ vphi1e phi1e 0 pwl(0 0 1504n 0 1504.5n {vdd} 1551.5n {vdd} 1552n 0 1604n 0 1604.
 + 1651.5n {vdd} 1652n 0)
 vphi2e phi2e 0 pwl(0 0 1554n 0 1554.5n {vdd} 1601.5n {vdd} 1602n 0 1654n 0 1654.5n {vdd}
 + 1701.5n {vdd} 1702n 0)
-vdpe vdpe 0 pwl(0 0 1502.5n 0 1503.5n 1.5 1575n 1.5 1576n -0.5)
+vdpe vdpe 0 pwl(0 0 1502.5n 0 1503.5n 1.5 1555n 1.5 1556n -0.5)
 
 .control
 tran 0.05n 1710n

@@ -9,7 +9,7 @@ each row), report.json where the run was whole (verdict, the hashes of its input
 run folders spec/BENCH/POINT/ (their raw files for the plots; the lines "name = number" a
 run printed, for figures that a row holds only as a statistic, such as each sample's
 offset). Beside it, the runs of the other configurations, where they exist
-(build/signoff/ota_schematic, ncff_ota, sc_cmfb), give the schematic and layout rows.
+(build/signoff/ota_schematic and each drawn cell's), give the schematic and layout rows.
 The rows, their limits and units come from signoff/gainstage.toml and the lock it includes;
 the pins from the ports of spice/gainstage.spice; the load limit from doc/sweep-load.md
 (make sweep-load). Nothing is judged here: each status is signoff's, and a figure that is
@@ -43,6 +43,8 @@ CONFIG = "signoff/gainstage.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 COLOURS = {"tt": "#2e7d32", "ss_hot": "#c62828", "ss_cold": "#1565c0", "ff_cold": "#6a1b9a", "ff_hot": "#ef6c00"}
 MISSING = "missing"
+# the drawn cells, each with its own configuration signoff/CELL.toml and picture doc/CELL_layout.png
+DRAWN = ("ncff_ota", "sc_cmfb", "caparray", "stage_switches", "clkdrv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Pins of the stage, beside each port of spice/gainstage.spice: description, type, direction
@@ -603,7 +605,7 @@ def settle_table(run):
 def layout_rows(beside):
     """Area, DRC, LVS and the block's own rows, from the report.json of each drawn cell's configuration."""
     lines = ["| cell | area (um^2) | DRC | LVS | its own rows (extracted cell alone) | run |", "|---|---|---|---|---|---|"]
-    for cell in ("ncff_ota", "sc_cmfb"):
+    for cell in DRAWN:
         report = beside / cell / "report.json"
         if not report.exists():
             missing.add(f"layout rows of {cell}: no {rel(report)} (signoff run signoff/{cell}.toml)")
@@ -748,10 +750,10 @@ def main():
     d.append("")
     d.append(layout_rows(beside))
     d.append("")
-    d.append("| ncff_ota | sc_cmfb |")
-    d.append("|---|---|")
-    d.append("| ![ncff_ota layout](ncff_ota_layout.png) | ![sc_cmfb layout](sc_cmfb_layout.png) |")
-    for cell in ("ncff_ota", "sc_cmfb"):
+    d.append("| " + " | ".join(DRAWN) + " |")
+    d.append("|" + "---|" * len(DRAWN))
+    d.append("| " + " | ".join(f"![{cell} layout]({cell}_layout.png)" for cell in DRAWN) + " |")
+    for cell in DRAWN:
         if not (doc / f"{cell}_layout.png").exists():
             missing.add(f"layout picture {rel(doc)}/{cell}_layout.png (scripts/layout_png.py)")
     d.append("")
