@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim corners-extra pex test test-meas signoff pending layout model sweep-load datasheet clean
 
 # the drawn cells (layout/CELL.tcl, Magic in batch)
-LAYOUT_CELLS := ncff_ota sc_cmfb caparray stage_switches clkdrv
+LAYOUT_CELLS := ncff_ota sc_cmfb caparray stage_switches top_switches clkdrv
 
 sim:
 	@tclsh scripts/sim.tcl '$(BENCH)' '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RC)' schematic \

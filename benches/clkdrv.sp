@@ -17,9 +17,9 @@ rphi2 phi2s phi2 50
 * the period, read back by the control block
 vper tper 0 {1/fclk}
 
-* gate loads of the switches on each output (spice/stage_switches.spice, gainstage.spice,
-* ncff_ota.spice, sc_cmfb.spice), about 1.8 fF per um of gate at L = 0.15 um (W L Cox and
-* both overlaps), and the lines from the cell to them as gainstage_core estimates them from
+* gate loads of the switches on each output (spice/stage_switches.spice,
+* top_switches.spice, ncff_ota.spice, sc_cmfb.spice), about 1.8 fF per um of gate at
+* L = 0.15 um (W L Cox and both overlaps), and the lines from the cell to them as gainstage_core estimates them from
 * the floor plan (cw1-cw6 in spice/gainstage.spice)
 .subckt swloads p1e p1eb p1d p1db p2 p2b
 * p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8, CMFB transfer 4 x 16 and its PMOS dummy 20 um;

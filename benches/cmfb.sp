@@ -12,6 +12,7 @@ cmfb bench: sc_cmfb in the stage it serves, from power-up, its control node agai
 .include spice/bias.spice
 .include spice/tgate.spice
 .include spice/stage_switches.spice
+.include spice/top_switches.spice
 .include spice/clkdrv.spice
 .include spice/caparray.spice
 .include spice/gainstage.spice

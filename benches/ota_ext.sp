@@ -6,6 +6,7 @@ ota_ext bench: the drawn OTA's gain with the stage's own load, amplify phase hel
 .include spice/sc_cmfb.spice
 .include spice/tgate.spice
 .include spice/stage_switches.spice
+.include spice/top_switches.spice
 .include spice/clkdrv.spice
 .include spice/caparray.spice
 .include spice/gainstage.spice

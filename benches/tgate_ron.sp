@@ -5,7 +5,7 @@ tgate_ron: on-resistance of each switch position against the level it passes
 
 .include ../spice/tgate.spice
 
-* widths (um), as in spice/stage_switches.spice (S1, S2, S4, S5), gainstage.spice (S3),
+* widths (um), as in spice/stage_switches.spice (S1, S2, S4, S5), top_switches.spice (S3),
 * ncff_ota.spice (S6, the feedforward refresh) and sc_cmfb.spice (CMFB); reasons beside
 * each switch there
 .param w_s1n=75   w_s1p=75

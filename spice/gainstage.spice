@@ -23,11 +23,8 @@ xcap xp xn bsp bfp bsn bfn vss caparray
 
 * S1, S2, S4, S5 of both sides, one drawn cell (sizes and reasons there)
 xsw vinp vinn bsp bfp bsn bfn vcm voutp voutn p1d p1db p2 p2b vdd vss stage_switches
-* S3 (p1e): top plates to vcmi, kicked down to 0.75 V each sample; the NMOS carries the
-* kicked side (a PMOS alone was 40 kOhm at sf 0 C, err_mv 42 mV: LR-1). No wider: its
-* diffusion is OTA input capacitance
-xs3p xp vcmi p1e p1eb vdd vss tgate wn=50 wp=75
-xs3n xn vcmi p1e p1eb vdd vss tgate wn=50 wp=75
+* S3 of both sides, the top plates to vcmi, one drawn cell beside the array's spines
+xs3 xp xn vcmi p1e p1eb vdd vss top_switches
 
 * output CM sense (XR-1): Cr laid across in p1e, refreshed to (vcm, vbn) in p2; cmc2 drives
 * the NMOS loads and, through xmg in the OTA, the first-stage loads. The transfer ends with
