@@ -8,7 +8,8 @@ second review, from reading the plan again; LR-1 to LR-8, the review of the firs
 stage (schematic, every block as transistors); XR-1 to XR-4, the review of the stage with
 ncff_ota and sc_cmfb drawn and extracted; YR-1 to YR-4, the review of the repaired CM loop,
 the model and the load sweep; ZR-1 to ZR-4, the review of the scaled output branch, the
-loaded OTA bench and the model.
+loaded OTA bench and the model. DL-1 to DL-5 are this project's own, found on the runs
+with the rest of the stage drawn (capacitor array, switches, clock driver).
 
 Severity:
 
@@ -485,3 +486,55 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        figures before and after (vn_uv 274.69 uV, pm_diff 83.039 deg, psrr 65.826 dB);
        ``signoff sim signoff/ncff_ota.toml ota_ext --corner tt``: f_u 250.8 MHz;
        ``make corners-extra`` at 4b090dc: ``doc/corners-extra.md`` (22 crossings, schematic).
+   * - DL-1
+     - The settle bench's first step read 106-109 ns at every corner once S1 was drawn:
+       its input changed 100 ns into the amplify phase, and the drawn S1 couples each
+       input to each bottom plate by 26 fF (source and drain strips of 10 fingers side by
+       side), so a 1 V differential change moved the output by -4.6 mV at tt for about
+       10 ns.
+     - high
+     - In a pipeline the input changes where the previous stage resets, just after p1e
+       (RR-1), and in the sampling phase; the settle bench's changes now come 1 ns after
+       the phi2 edge (``benches/settle.inc``), the model bench's alike. The coupling is
+       that of a 75 um switch and stays; the 1.5-bit mode's pipeline bench drives the stage
+       from a stage clocked one phase earlier.
+     - signoff run, every lock corner (settle, settle_1p5pf, settle_2x_load, model rows);
+       ``doc/failures.md`` (Layout).
+   * - DL-2
+     - S1 and S4 drawn in 5 um fingers missed their Ron rows at ss_cold on the extracted
+       cell (3955 and 2281 Ohm against 3600 and 2000): the kit's models are binned by
+       finger width.
+     - medium
+     - Fingers of about 7.5 um (S1 10 x 7.5, S4 17 x 7.65, the 60 um devices 8 x 7.5):
+       3283 and 1887 Ohm; S3 in 7 x 7.14 and 10 x 7.5 um (3820 Ohm, schematic 3944).
+     - Rows ron_s1, ron_s4_mid (``signoff/stage_switches.toml``) and ron_s3
+       (``signoff/top_switches.toml``) on the extracted cells at tt, ss_cold, ff_hot.
+   * - DL-3
+     - The drawn clock driver overlapped p1d and p2 by 0.14 ns at ss_cold: 4 fF of wiring
+       on the starved node dl0 delayed p1d's fall by about 1.5 ns.
+     - high
+     - xdl0 at L = 0.8 um (was 1.3): non-overlap 0.69 ns, S3-before-S1 margin 0.75 ns and
+       hand-off margin 0.72 ns at their worst corners on the extracted cell.
+     - Rows clk_nonoverlap, clk_margin, handoff_margin in ``signoff/clkdrv.toml`` (extracted
+       cell, five lock corners) and ``signoff/gainstage.toml`` (the stage's bench);
+       fault p2_delay_minimum redrawn with the cell.
+   * - DL-4
+     - The drawn array's top plates carry 58-60 fF against the 8 fF estimated, 36 fF of it
+       from xp to xn (each metal-5 track over the other side's units); with it the 1.5 pF
+       step's turn after the band's first entry grew to 1.13 mV (tt) and 1.12 mV (ss_hot),
+       and its settling at ss_hot from 23.7 to 30.7 ns, where it leaves the band again.
+     - medium
+     - **Open.** A top-plate route that keeps each track over its own side's units, and the
+       zero placed for the circuit (ZR-2), which waits on the model (ZR-1). Row
+       excursion_1p5pf stays on ``signoff/pending``; settle_1p5pf (40 ns) is met.
+     - ``signoff/caparray.toml`` (the array's parasitics printed, Cf/Cs row, planted fault
+       csp_top_on_xn); signoff run of ``signoff/gainstage.toml`` with the array extracted.
+   * - DL-5
+     - Magic puts about 19 fF between the plates of each drawn MIM unit beside the device
+       (18.7 fF on a lone generator unit), so the extracted Cs and Cf read 4.6 % above the
+       schematic.
+     - low
+     - **Open** (a reading, not resolved): alike on every unit, so the ratio row holds
+       (0.011-0.014 %); if it counts the MIM's capacitance twice, the noise bench's kT/C term
+       on the extracted array is about 2 % low.
+     - ``signoff/caparray.toml`` at tt, ss_hot, ff_cold; ``doc/failures.md`` (Layout).

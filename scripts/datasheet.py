@@ -44,7 +44,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 COLOURS = {"tt": "#2e7d32", "ss_hot": "#c62828", "ss_cold": "#1565c0", "ff_cold": "#6a1b9a", "ff_hot": "#ef6c00"}
 MISSING = "missing"
 # the drawn cells, each with its own configuration signoff/CELL.toml and picture doc/CELL_layout.png
-DRAWN = ("ncff_ota", "sc_cmfb", "caparray", "stage_switches", "clkdrv")
+DRAWN = ("ncff_ota", "sc_cmfb", "caparray", "stage_switches", "top_switches", "clkdrv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Pins of the stage, beside each port of spice/gainstage.spice: description, type, direction

@@ -33,27 +33,36 @@ left-half-plane zero sits near the output pole; there is no Miller capacitor any
 ```
 
 Cells, one SPICE subcircuit a file in `spice/` (hand-written, the source of the design,
-each size with its reason): `ncff_ota`, `sc_cmfb`, `bias`, `tgate` (sized per position),
-`clkdrv`, `caparray` (12 cap_mim_m3_1 units, common centroid); `spice/gainstage.spice`
-wires them.
+each size with its reason): `ncff_ota`, `sc_cmfb`, `bias`, `stage_switches` (S1, S2, S4,
+S5, each a `tgate` at its own size), `top_switches` (S3), `clkdrv`, `caparray` (12
+cap_mim_m3_1 units, common centroid); `spice/gainstage.spice` wires them, with the wires
+between them estimated from the floor plan.
 
 ## Layout
 
-The core is drawn by one Magic Tcl script a cell, from the kit's device generators
-(`make layout`, into `build/layout/`; GDS and extraction are never committed):
+Every leaf cell but bias is drawn by one Magic Tcl script a cell, from the kit's device
+generators, with its sizes read from its netlist (`make layout`, into `build/layout/`; GDS
+and extraction are never committed):
 
 | cell | script | size | picture |
 |---|---|---|---|
-| ncff_ota (with its S6 and refresh switches, C1, the level-shift capacitors and the output CM loop's sense device and diode) | `layout/ncff_ota.tcl` | 18,788 um^2 | `doc/ncff_ota_layout.png` |
-| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 1,804 um^2 | `doc/sc_cmfb_layout.png` |
+| ncff_ota (with its S6 and refresh switches, C1, the level-shift capacitors and the output CM loop's sense device and diode) | `layout/ncff_ota.tcl` | 164.1 x 114.5 um, 18,788 um^2 | `doc/ncff_ota_layout.png` |
+| sc_cmfb (with its eight switches and the injection dummies) | `layout/sc_cmfb.tcl` | 42.0 x 43.0 um, 1,804 um^2 | `doc/sc_cmfb_layout.png` |
+| caparray (Cs and Cf of both sides, 5 x 3 common centroid with three dummies) | `layout/caparray.tcl` | 101.0 x 62.4 um, 6,306 um^2 | `doc/caparray_layout.png` |
+| stage_switches (S1, S2, S4 and S5 of both sides, each at its own size) | `layout/stage_switches.tcl` | 62.6 x 27.0 um, 1,694 um^2 | `doc/stage_switches_layout.png` |
+| top_switches (S3 of both sides, the top plates to vcmi, beside the array's spines) | `layout/top_switches.tcl` | 13.2 x 23.6 um, 312 um^2 | `doc/top_switches_layout.png` |
+| clkdrv (the phases and their complements, with the delay stages) | `layout/clkdrv.tcl` | 76.0 x 11.9 um, 903 um^2 | `doc/clkdrv_layout.png` |
 
-Each has a configuration of kind analog (`signoff/ncff_ota.toml`, `signoff/sc_cmfb.toml`:
-KLayout and Magic DRC, LVS with netgen, one row on the block alone, on its extracted
-netlist). `signoff/gainstage.toml` simulates the stage with both cells extracted; the
-other cells (bias, clkdrv, caparray, the stage's switches) are simulated from their
-schematics with estimated wire loads. `make pex SIM=settle` runs one bench on the
-extracted core at any condition, through `signoff sim`. The areas are those signoff
-printed in the run named under Results.
+Each has a configuration of kind analog (`signoff/CELL.toml`: KLayout and Magic DRC, LVS
+with netgen, and its own rows on the block alone, on its extracted netlist: the OTA's
+unity-gain frequency on the stage's load, the CMFB's law in the stage, the array's Cf/Cs
+with a planted layout fault, the switches' Ron at ss_cold, the clock driver's non-overlap
+and margins). `signoff/gainstage.toml` simulates the stage with these six cells
+extracted. Bias is still schematic: its repair comes first (ZR-3, `signoff/pending`).
+The wires between blocks are estimates
+from a floor plan of the drawn cells (`spice/gainstage.spice`, each with its length and
+layer). `make pex SIM=settle` runs one bench on the extracted cells at any condition,
+through `signoff sim`. The areas are those signoff printed in the run named under Results.
 
 ## Results
 
@@ -147,7 +156,7 @@ make sim BENCH=noise CORNER=sf TEMP=110 VDD=1.98 RC=nom   # any bench, passives 
 make sim BENCH=psrr SAMPLES=0             # the nominal device only (else the rows' samples)
 make corners-extra                        # block benches at 22 crossings -> doc/corners-extra.md
 make corners-extra CROSSINGS="sf_0_1.62_nom"   # some of them -> build/corners/corners-extra.md
-make layout                               # draw ncff_ota and sc_cmfb (Magic, build/layout/)
+make layout                               # draw the six drawn cells (Magic, build/layout/)
 make pex SIM=settle                       # make sim with the drawn cells extracted (draws them first)
 make model CORNER=ss_hot                  # the model against the transistors at a lock corner
 make sweep-load                           # settling at 0.5-5 pF loads -> doc/sweep-load.md, .png
@@ -186,9 +195,11 @@ settled output and both steps' errors, transistors and model, at 10-30 ns after 
 `signoff` (see `signoff help`) judges the project: its last line says the verdict, and
 only `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending` the
 verdict is `SIGNOFF OPEN`. The configurations: `signoff/gainstage.toml` (the locked
-limits, every binding row, the stage with the extracted core, the planted faults),
+limits, every binding row, the stage with its drawn cells extracted, the planted faults),
 `signoff/ota_schematic.toml` (the OTA's design rows that read devices by name, on its
-schematic), `signoff/ncff_ota.toml` and `signoff/sc_cmfb.toml` (the drawn cells). A
+schematic), and one for each drawn cell: `signoff/ncff_ota.toml`, `signoff/sc_cmfb.toml`,
+`signoff/caparray.toml` (with its planted layout fault), `signoff/stage_switches.toml`,
+`signoff/top_switches.toml` and `signoff/clkdrv.toml`. A
 single bench can be run while designing with `signoff sim signoff/gainstage.toml BENCH
 --corner CORNER`.
 
@@ -197,7 +208,8 @@ single bench can be run while designing with `signoff sim signoff/gainstage.toml
 - `spice/` cells and the stage; `benches/` plain ngspice decks (stage, settle, gain,
   loop, noise, psrr, offset, current; the OTA (its devices in `ota.sp`, its gain on the
   stage's own load in `ota_loaded.sp` and `ota_ext.sp`), CMFB (the cell in the stage),
-  bias (each device's saturation margin), switch and clock-driver block benches; shared
+  bias (each device's saturation margin), switch and clock-driver block benches, the
+  array's ratio (`caparray.sp`) and the drawn switches' Ron (`stage_switches.sp`); shared
   sources in `clocked.inc`, the next stage's sampler in `next_stage.inc`, the held-amplify
   fixtures in `held_p2.inc` (with a differential output target), the outputs' 1 F drive
   for beta in `beta_drive.inc`)

@@ -556,6 +556,59 @@ it coupled 2 fF and, being from inn to outp, lowered the gain towards zero error
 fault now draws inn as a metal-3 and metal-4 plate over the n-side output rows: 12 fF inn
 to outn, gain error 0.50 % at tt on the extracted core (row 0.4 %).
 
+**With the stage's switches drawn, the first 1 V step "settled" in 106-109 ns at every
+corner.** The settle bench changed its input 100 ns into the amplify phase, with S1 open.
+The drawn S1 couples each input to each bottom plate by 26 fF (10 fingers of 7.5 um a
+device, source and drain strips side by side; `signoff/stage_switches.toml`'s extracted
+netlist). A 1 V differential change then moved the output by -4.6 mV at tt, and it
+recovered in about 10 ns.
+- The schematic tgate has none of this coupling, and an S1 of 75 um cannot avoid most of
+  it.
+- In a pipeline, the input changes only when the previous stage resets, just after this
+  stage's p1e (RR-1), and while it settles in this stage's sampling phase.
+- Fix, in the bench: each input change 1 ns after a phi2 edge. There it falls inside the
+  step it adds to: 17.9 ns at tt and 23.6 ns at ss_hot (`signoff sim ... settle`).
+- The model bench's steps of twice full scale were changed the same way.
+
+**S1 and S4 drawn in 5 um fingers missed their Ron rows on the extracted cell at ss_cold:
+S1 3955 Ohm (limit 3600), S4 2281 Ohm (limit 2000).** The schematic's single 75 um device
+gave 3385 Ohm. The kit's models are binned by finger width. S1's Ron was 3924 Ohm at 5 um
+and 3676 Ohm at 3 um, and lowest near 7.5 um (3283 Ohm). Fix: S1 in 10 fingers of 7.5 um,
+S4 in 17 of 7.65 um, the 60 um devices in 8 of 7.5 um. S1 now reads 3283 Ohm and S4
+1887 Ohm. S3, S6 and the CMFB's switches will meet the same binning when they are sized
+again.
+
+**The drawn clock driver overlapped p1d and p2 by 0.14 ns at ss_cold, and by 0.02 ns at
+ss_hot.** Cause: 4 fF of wiring on dl0, the starved node behind xdl0 (L = 1.3 um), which
+is as much again as the dl1 gate it drives. p1d then fell about 1.5 ns later at ss. Rows of
+2 um fingers cut the wiring only to 4.1 fF. Fix: xdl0 at L = 0.8 um. The extracted cell
+gives non-overlap 0.69 ns and S3-before-S1 margin 0.75 ns at their worst corners
+(`signoff/clkdrv.toml`).
+
+**The drawn array's top plates carry 58-60 fF, against the 8 fF estimated.** The
+extraction's parts:
+- xp to xn: 36 fF, mostly each metal-5 track passing over the other side's units;
+- the substrate: 12-13 fF;
+- vss: 7-9 fF;
+- the other side's bottom plates: about 2 fF.
+
+xn carries 2.6 fF more than xp (longer tracks and spine). Magic also puts about 19 fF
+between the plates of each unit beside the MIM device: 18.7 fF on a lone generator unit.
+So the extracted Cs and Cf are 4.6 % above the schematic, alike on every unit. The ratio
+row is unaffected (0.011-0.014 %). This is not resolved. If Magic counts the MIM's
+capacitance a second time, the kT/C term comes out about 2 % low. The noise bench reads
+the array's capacitance from the netlist it runs, which is now the extracted one.
+
+With the drawn array the stage's loop slows a little, and its doublet turns more after
+the band's first entry:
+- at 1 pF, ss_hot: settle 22.6-22.8 to 22.9-23.0 ns;
+- at 1.5 pF, ss_hot: the turn goes from 0.89 to 1.14 mV, and settling from 23.7 to
+  30.2 ns, where the step leaves the band once more;
+- at ss_cold: 24.2 to 24.5 ns, turn under 0.1 mV.
+
+These are `signoff sim ... settle` runs with only the array extracted beside the OTA and
+the CMFB.
+
 ## Benches
 
 **make test took past 25 minutes once the model bench ran at 2.5 pF too.** The clean-clone
