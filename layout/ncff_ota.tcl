@@ -45,32 +45,7 @@ set cell ncff_ota
 set here [expr {[info script] ne "" ? [file dirname [file normalize [info script]]] : [file join [pwd] .. .. layout]}]
 set netlist [file join $here .. spice ncff_ota.spice]
 
-proc read_netlist {path} {
-    # instance name -> {nodes model params}; also ::ports, the .subckt line's order
-    set f [open $path]; set text [read $f]; close $f
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "+*" $line]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else { lappend lines $line }
-    }
-    set devs [dict create]
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} { set ::ports [lrange $words 2 end]; continue }
-        if {![string match x* $first]} continue
-        set nodes {}; set params [dict create]
-        foreach w [lrange $words 1 end] {
-            if {[regexp {^(\w+)=(.*)$} $w -> k v]} { dict set params [string tolower $k] $v } \
-            else { lappend nodes $w }
-        }
-        dict set devs $first [dict create nodes [lrange $nodes 0 end-1] \
-            model [lindex $nodes end] params $params]
-    }
-    return $devs
-}
+source [file join $here netlist.tcl]
 set devs [read_netlist $netlist]
 proc par {inst key {default ""}} {
     set p [dict get $::devs $inst params]
