@@ -1,9 +1,12 @@
 clkdrv bench: S3-off to S1-off margin, phase non-overlap, true/complement skew, supply current
-* The clock driver alone from the bench clocks, each output loaded by its switches' gates,
+* The clock driver from the bench clocks, each output loaded by the switches it drives,
 * beside a second clkdrv clocked in the other phase as the next stage's (LR-4). Edges are
 * read in the second period and at the start of the third, past the start-up edges.
 
 .include ../spice/clkdrv.spice
+.include ../spice/tgate.spice
+.include ../spice/stage_switches.spice
+.include ../spice/top_switches.spice
 
 * supply
 vsup vsrc 0 {vdd}
@@ -17,13 +20,35 @@ rphi2 phi2s phi2 50
 * the period, read back by the control block
 vper tper 0 {1/fclk}
 
-* gate loads of the switches on each output (spice/stage_switches.spice,
-* top_switches.spice, ncff_ota.spice, sc_cmfb.spice), about 1.8 fF per um of gate at
-* L = 0.15 um (W L Cox and both overlaps), and the lines from the cell to them as gainstage_core estimates them from
-* the floor plan (cw1-cw6 in spice/gainstage.spice)
+* the loads of each output: the drawn switch cells themselves (stage_switches: S1 on p1d,
+* p1db; S2, S4, S5 on p2, p2b; top_switches: S3 on p1e, p1eb), their signal nodes held at
+* the levels they pass; the other gates as capacitors, about 1.8 fF per um of gate at
+* L = 0.15 um (W L Cox and both overlaps): S6 and the feedforward refresh in ncff_ota.spice,
+* the CMFB's switches in sc_cmfb.spice; and the lines from the cell to them as
+* gainstage_core estimates them from the floor plan (cw1-cw6 in spice/gainstage.spice)
+vsig vsig 0 {vcm}
+vtop vtop 0 1.0
+.subckt otherloads p1e p1eb p2 p2b
+* p1e: S6 80, refresh 2 x 8, CMFB transfer 4 x 16 and its PMOS dummy 20 um
+* p1eb: S6 80, CMFB transfer 4 x 16 and its NMOS dummy 20 um
+cp1e p1e 0 324f
+cp1eb p1eb 0 295f
+* p2, p2b: the CMFB's refresh 4 x 16 um
+cp2 p2 0 115f
+cp2b p2b 0 115f
+.ends otherloads
+.subckt lines p1e p1eb p1d p1db p2 p2b
+cwp1e p1e 0 33f
+cwp1eb p1eb 0 33f
+cwp1d p1d 0 3f
+cwp1db p1db 0 3f
+cwp2 p2 0 12f
+cwp2b p2b 0 12f
+.ends lines
+* the next stage's driver, loaded as the estimate of the whole set of gates above (its
+* switch cells are not in this bench)
 .subckt swloads p1e p1eb p1d p1db p2 p2b
-* p1e: S3 NMOS 2 x 50, S6 80, refresh 2 x 8, CMFB transfer 4 x 16 and its PMOS dummy 20 um;
-* p1eb: S3 PMOS 2 x 75, S6 80, CMFB transfer 4 x 16 and its NMOS dummy 20 um
+* p1e: S3 NMOS 2 x 50 and the others above; p1eb: S3 PMOS 2 x 75 and the others
 cp1e p1e 0 510f
 cp1eb p1eb 0 560f
 * S1 4 x 75 um each device
@@ -32,17 +57,14 @@ cp1db p1db 0 540f
 * S2 NMOS 2 x 60, S4 2 x 130 each device, CMFB refresh 4 x 16 um; p2b also S5 60 um
 cp2 p2 0 800f
 cp2b p2b 0 810f
-* the lines to the switches
-cwp1e p1e 0 33f
-cwp1eb p1eb 0 33f
-cwp1d p1d 0 3f
-cwp1db p1db 0 3f
-cwp2 p2 0 12f
-cwp2b p2b 0 12f
+xl p1e p1eb p1d p1db p2 p2b lines
 .ends swloads
 
 xdut phi1 phi2 p1e p1eb p1d p1db p2 p2b vdd 0 clkdrv
-xld p1e p1eb p1d p1db p2 p2b swloads
+xsw vsig vsig vsig vsig vsig vsig vsig vsig vsig p1d p1db p2 p2b vdd 0 stage_switches
+xs3 vtop vtop vtop p1e p1eb vdd 0 top_switches
+xol p1e p1eb p2 p2b otherloads
+xli p1e p1eb p1d p1db p2 p2b lines
 * the next stage's clock driver: it samples while this stage amplifies
 xnext phi2 phi1 n1e n1eb n1d n1db n2 n2b vdd 0 clkdrv
 xnld n1e n1eb n1d n1db n2 n2b swloads
