@@ -513,8 +513,9 @@ A fix or covering run still to come reads **open**, with what the finding needs.
      - The drawn clock driver overlapped p1d and p2 by 0.14 ns at ss_cold: 4 fF of wiring
        on the starved node dl0 delayed p1d's fall by about 1.5 ns.
      - high
-     - xdl0 at L = 0.8 um (was 1.3): non-overlap 0.69 ns, S3-before-S1 margin 0.75 ns and
-       hand-off margin 0.72 ns at their worst corners on the extracted cell.
+     - xdl0 at L = 0.8 um (was 1.3): non-overlap 0.77 ns, S3-before-S1 margin 0.67 ns and
+       hand-off margin 0.59 ns at their worst corners on the extracted cell, its outputs
+       loaded by the extracted switch cells (``benches/clkdrv.sp``).
      - Rows clk_nonoverlap, clk_margin, handoff_margin in ``signoff/clkdrv.toml`` (extracted
        cell, five lock corners) and ``signoff/gainstage.toml`` (the stage's bench);
        fault p2_delay_minimum redrawn with the cell.

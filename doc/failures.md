@@ -582,8 +582,9 @@ again.
 ss_hot.** Cause: 4 fF of wiring on dl0, the starved node behind xdl0 (L = 1.3 um), which
 is as much again as the dl1 gate it drives. p1d then fell about 1.5 ns later at ss. Rows of
 2 um fingers cut the wiring only to 4.1 fF. Fix: xdl0 at L = 0.8 um. The extracted cell
-gives non-overlap 0.69 ns and S3-before-S1 margin 0.75 ns at their worst corners
-(`signoff/clkdrv.toml`).
+gives non-overlap 0.69 ns and S3-before-S1 margin 0.75 ns at their worst corners with the
+switches' gates as estimated capacitors; 0.77 and 0.67 ns with the extracted switch cells
+on its outputs (`signoff/clkdrv.toml`).
 
 **The drawn array's top plates carry 58-60 fF, against the 8 fF estimated.** The
 extraction's parts:
