@@ -8,7 +8,7 @@ second review, from reading the plan again; LR-1 to LR-8, the review of the firs
 stage (schematic, every block as transistors); XR-1 to XR-4, the review of the stage with
 ncff_ota and sc_cmfb drawn and extracted; YR-1 to YR-4, the review of the repaired CM loop,
 the model and the load sweep; ZR-1 to ZR-4, the review of the scaled output branch, the
-loaded OTA bench and the model. DL-1 to DL-5 are this project's own, found on the runs
+loaded OTA bench and the model. DL-1 to DL-6 are this project's own, found on the runs
 with the rest of the stage drawn (capacitor array, switches, clock driver).
 
 Severity:
@@ -539,3 +539,16 @@ A fix or covering run still to come reads **open**, with what the finding needs.
        (0.011-0.014 %); if it counts the MIM's capacitance twice, the noise bench's kT/C term
        on the extracted array is about 2 % low.
      - ``signoff/caparray.toml`` at tt, ss_hot, ff_cold; ``doc/failures.md`` (Layout).
+   * - DL-6
+     - S3 drawn as its own cell (top_switches) and extracted in the stage: the output CM at
+       the hand-off read 25.3 mV at ff_cold and 19.6 mV at ff_hot (row cm_handoff, limit
+       20 mV), a steady offset in every period, the top plates' CM 6 mV higher in p2; with
+       S3 from its schematic 10.9 and 2.9 mV.
+     - high
+     - **Open.** The stage simulates S3 from its schematic; the drawn cell meets its own rows
+       (``signoff/top_switches.toml``: DRC, LVS, ron_s3 3.82 kOhm at ss_cold). The cause in
+       the extracted cell (21 fF from vcmi to each top plate, 2 fF from each clock) is not
+       found; s3-in-stage on ``signoff/pending``.
+     - Clean-clone ``.ci/run`` at 07ead1e (its stage spec check failed on cm_handoff; the run
+       was stopped in its faults check), the stage bench's run at ff_cold read period by
+       period.

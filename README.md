@@ -66,61 +66,72 @@ through `signoff sim`. The areas are those signoff printed in the run named unde
 
 ## Results
 
-Figures from `.ci/run` (`make test`) on a clean clone at commit 7463f4c (exit 0 in 1571 s),
+Figures from `.ci/run` (`make test`) on a clean clone at commit 7abc6c7 (exit 0 in 3111 s),
 run `signoff run signoff/gainstage.toml` at the five corners of the specification's lock
-(tt; ss 1.62 V at 0 and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted** ncff_ota and sc_cmfb (drawn
-by `make layout`, capacitance extracted by Magic), with bias, clkdrv, caparray and the
-stage's switches from their schematics (signoff's table words this "on the schematic",
-since some cells have no layout); the model row compares the **model** with those
-transistors. The worst corner is named. `doc/datasheet.md` (made by `make datasheet` from
-the same run) has every row with its range, each settle run's overshoot and excursion, and
-plots.
+(tt; ss 1.62 V at 0 and 110 C; ff 1.98 V at 0 and 110 C). Netlists: **extracted**
+ncff_ota, sc_cmfb, caparray, stage_switches and clkdrv (drawn by `make layout`,
+capacitance extracted by Magic), with bias and S3 (top_switches) from their schematics and
+the wires between blocks estimated from the floor plan (signoff's table words this "on the
+schematic", since some cells have no layout in the stage); the model row compares the
+**model** with those transistors. The worst corner is named. `doc/datasheet.md` (made by
+`make datasheet` from the same run) has every row with its range, each settle run's
+overshoot and excursion, and plots.
 
 | row | limit | worst figure (extracted core) | corner |
 |---|---|---|---|
-| function at typical: worst held output error of 12 samples | <= 5 mV | 1.04 mV | tt |
-| function at every corner | <= 5 mV | 2.02 mV | ff_hot |
-| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 24.2 ns | ss_cold |
-| gain error | <= 0.4 % | 0.084 % | ss_hot |
-| phase margin, differential | >= 55 deg | 77.7 deg | tt |
-| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 77.2 deg | tt |
-| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 319 uV | ff_hot |
-| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 53.7 dB | ss_hot |
-| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.43 mV | ff_hot |
-| supply current | <= 3 mA | 1.40 mA | tt |
-| model against transistors, settling (model) | <= 15 % | 13.2 % (2.5-13.2) | ff_cold |
-| stretch: settling in 30 ns | <= 30 ns | 24.2 ns | ss_cold |
-| stretch: settling with 2 pF loads | <= 40 ns | 33.4 ns | ss_hot |
+| function at typical: worst held output error of 12 samples | <= 5 mV | 1.14 mV | tt |
+| function at every corner | <= 5 mV | 2.74 mV | ff_hot |
+| settling of the 1 V step (0 -> +-1 V) to 1 mV | <= 40 ns | 25.3 ns | ss_cold |
+| gain error | <= 0.4 % | 0.168 % | ff_hot |
+| phase margin, differential | >= 55 deg | 76.7 deg | tt |
+| phase margin, common mode (each loop with a 0 dB crossing) | >= 50 deg | 77.1 deg | tt |
+| integrated output noise (estimate: .noise plus kT/C) | <= 400 uV | 324 uV | ff_hot |
+| PSRR at 1 MHz, worst of 30 mismatch samples | >= 40 dB | 52.5 dB | ss_hot |
+| input-referred offset sigma, 30 mismatch samples | <= 3 mV | 2.27 mV | ff_hot |
+| supply current | <= 3 mA | 1.43 mA | tt |
+| model against transistors, settling (model) | <= 15 % | 13.8 % (1.7-13.8) | ss_cold |
+| stretch: settling in 30 ns | <= 30 ns | 25.3 ns | ss_cold |
+| stretch: settling with 2 pF loads | <= 40 ns | 35.1 ns | ss_hot |
 
-Project rows in the same run (extracted core): settling with 1.5 pF loads 27.8 ns (<= 40,
-ss_cold); output common mode where the next stage samples it (0.5 ns before phi2 falls,
-periods 6-17) 5.0 mV (limit +-20, ff_hot); the output CM loop's gain at 1 MHz 25.3 dB (>= 20,
-ff_hot); output CM at period 8 after the ramp 8.3 mV (+-10, ss_hot) and on 60 mismatch
-samples 13.0 mV (+-30, ss_hot); top-plate residue 0.061 mV (0.25, ss_cold); hand-off margin
-0.38 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.7 ns (<= 5, ss_cold); S1 3.4 kOhm, S4 in its dead
-band 1.96 kOhm (ss_cold); clock margins 0.68 and 1.01 ns; the NCFF zero over the output
-pole, fitted to the stage's own loop, 1.44-2.32: at least 1.1 is met, at most 2 misses at
-tt and ss (2.32 at ss_hot, pending). Three planted faults are caught: p2_delay_minimum
-(handoff_margin), inputs_swapped (layout, function) and c1_doubled (model_zero_above_p2).
-The largest turn of the output after its first entry into the 1 mV band is 0.04-0.43 mV at
-1 pF; at 1.5 pF it reaches 0.94 mV (tt), so there the settling time sits next to a
-1 mV undershoot (row excursion_1p5pf, at most 0.5 mV: pending). The bias cell's least
-|Vds| - |Vdsat| is -298 mV (ss_hot; row bias_sat, at least 50 mV: pending): leg H and every
-self-cascode's lower device work in triode. The model at 2.5 pF of load a side (row
-model_settle_2p5pf, at most 15 %) is 10.4-35.0 % off (ff_cold the worst; pending). A
-repaired bias cell (bias_sat 81.5 mV) and C1 at 4.1 pF (z/p2 1.15-1.90, excursion 0.39 mV)
-met bias_sat, excursion_1p5pf and the zero's rows, and are not in the netlists: they moved
-the locked model row past 15 % at ff (16.9 % at ff_cold with the bias alone, 28.7 % at
-ff_hot with both), and the model does not yet follow the transistors there
-(`doc/failures.md`, Bias and zero placement).
+Project rows in the same run: settling with 1.5 pF loads 30.7 ns (<= 40, ss_hot, where the
+step leaves the band once more); output common mode where the next stage samples it (0.5 ns
+before phi2 falls, periods 6-17) 10.9 mV (limit +-20, ff_cold); the output CM loop's gain at
+1 MHz 25.2 dB (>= 20, ff_hot); output CM at period 8 after the ramp 8.5 mV (+-10, ss_hot)
+and on 60 mismatch samples 14.1 mV (+-30, ss_hot); top-plate residue 0.046 mV (0.25,
+ss_cold); hand-off margin 0.59 ns (>= 0.3, ff_cold); CMFB Ron Cr 4.7 ns (<= 5, ss_cold);
+S1 3.4 kOhm, S4 in its dead band 1.96 kOhm (schematic tgate, ss_cold); clock margins 0.68
+and 0.76 ns; the NCFF zero over the output pole, fitted to the stage's own loop,
+1.50-2.36: at least 1.1 is met, at most 2 misses at tt and ss (2.36 at ss_hot, pending).
+Three planted faults are caught: p2_delay_minimum (handoff_margin), inputs_swapped
+(layout, function) and c1_doubled (model_zero_above_p2). The turn of the output after its
+first entry into the 1 mV band reaches 1.13 mV at 1.5 pF (tt; row excursion_1p5pf, at most
+0.5 mV: pending), up from 0.94 mV with the array from its schematic: the drawn array's top
+plates carry 58-60 fF (DL-4). The bias cell's least |Vds| - |Vdsat| is -298 mV (ss_hot; row
+bias_sat, at least 50 mV: pending): leg H and every self-cascode's lower device work in
+triode. The model at 2.5 pF of load a side (row model_settle_2p5pf, at most 15 %) is
+9.6-27.3 % off (ss_cold the worst; pending). A repaired bias cell (bias_sat 81.5 mV) and
+C1 at 4.1 pF (z/p2 1.15-1.90, excursion 0.39 mV) met bias_sat, excursion_1p5pf and the
+zero's rows, and are not in the netlists: they moved the locked model row past 15 % at ff
+(15.7-16.9 % at ff_cold with the bias alone, 28.7 % at ff_hot with both) while the
+transistors hardly moved, and the model does not yet follow the transistors there
+(`doc/failures.md`, Bias and zero placement). Compared with the run before the leaf cells
+were drawn, the stage settles 0.5-1 ns later at ss, its gain error at ff doubles (0.168 %
+at ff_hot) and its output CM at the hand-off rises at tt and ff_cold (`doc/failures.md`,
+Layout).
 
 The drawn cells alone (their own configurations, same run): ncff_ota passes DRC, LVS and
-its row (f_u 192-333 MHz extracted on the stage's load, limit 150 MHz; 18,788 um^2);
-sc_cmfb passes DRC and LVS, and its law row, with the cell in the stage, misses (6.8 mV at
-ss_cold, limit 5 mV; pending). The OTA's design rows on its schematic
-(`signoff/ota_schematic.toml`), its gain read on the stage's own load: f_u 223-365 MHz,
+its row (f_u 191-331 MHz extracted on the stage's load, limit 150 MHz); caparray, with its
+Cf/Cs within 0.014 % of 1 (limit 0.05 %) and its planted layout fault caught;
+stage_switches (S1 3.28 kOhm, S4 1.89 kOhm at ss_cold); top_switches (S3 3.82 kOhm);
+clkdrv (non-overlap 0.77 ns, margins 0.67 and 0.59 ns, the extracted switch cells on its
+outputs). sc_cmfb passes DRC and LVS, and its law row, with the cell in the stage, misses
+(6.9 mV at ss_cold, limit 5 mV; pending). The OTA's design rows on its schematic
+(`signoff/ota_schematic.toml`), its gain read on the stage's own load: f_u 222-363 MHz,
 saturation margins at ss_cold 86-591 mV; f_p2 16.2 MHz at ss_hot misses its 30 MHz and the
-zero placement z/p2 1.43-2.17 misses its 2 at ss and tt (pending).
+zero placement z/p2 1.44-2.18 misses its 2 at ss and tt (pending). S3 is drawn but the
+stage runs it from its schematic: extracted there it moved the output CM at the hand-off
+to 25.3 mV at ff_cold (DL-6, pending). CI takes 52 min on a clean clone, past the 30 min
+aimed at: the transient benches run 1.6-2 times slower with the cells extracted.
 
 The load (`make sweep-load`, `doc/sweep-load.md`, extracted core, transistors and model at
 0.5-5 pF, run at 4b090dc): 40 ns holds at every corner up to 2.5 pF of next-stage sampling

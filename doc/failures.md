@@ -610,6 +610,34 @@ the band's first entry:
 These are `signoff sim ... settle` runs with only the array extracted beside the OTA and
 the CMFB.
 
+**The stage with five leaf cells drawn, read against the run before them.** The runs
+compared are two clean-clone `.ci/run`s:
+- before: 9be28df, with ncff_ota and sc_cmfb extracted;
+- after: 7abc6c7, with the array, S1/S2/S4/S5, the clock driver, the OTA and the CMFB
+  extracted, and the floor plan's wires.
+
+Both settle benches take the step at the phi2 edge. The after bench's input change comes
+1 ns into the phase, where the before bench's came 100 ns in.
+
+| figure | ss_hot before | ss_hot after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| settle, 1 pF (+ / - step, ns) | 22.6 / 22.8 | 23.4 / 23.6 | 24.2 / 24.1 | 25.2 / 25.3 |
+| overshoot, 1 pF (mV) | 29.7 / 45.9 | 34.6 / 50.1 | 17.4 / 20.9 | 16.9 / 18.4 |
+| +1 V step's error at 2, 5, 10, 15 ns (mV) | -632, -191, +27, +18 | -746, -259, +26, +24 | -563, -221, -3.7, +15 | -745, -268, -24, +17 |
+| settle, 1.5 pF (ns) | 23.6 / 23.7 | 24.3 / 30.7 | 27.8 / 27.7 | 28.6 / 28.8 |
+| turn after the band's first entry, 1.5 pF (mV) | 0.70 / 0.89 | 0.95 / 1.12 | 0.08 / 0.06 | 0.08 / 0.05 |
+| output CM at the hand-off (stage bench, mV) | 0.56 | 0.57 | 3.87 | 4.39 |
+| gain error (%) | 0.084 | 0.081 | 0.033 | 0.059 |
+
+What changed:
+- The step starts slower: 110-180 mV further from its end at 2 ns. The top plates carry
+  about 50 fF more (DL-4, beta lower), and the drawn S4 and clock edges add their own delay.
+- The doublet's tail turns more at ss_hot. At 1.5 pF the step leaves the band again and
+  settles in 30.7 ns.
+- At ff the gain error doubles: 0.025 to 0.149 % at ff_cold, 0.083 to 0.168 % at ff_hot.
+- The output CM at the hand-off rises at tt and ff_cold: 2.1 to 9.4 mV and 1.4 to
+  10.9 mV. It falls at ff_hot, 5.0 to 2.9 mV. Every figure is within its row.
+
 ## Benches
 
 **make test took past 25 minutes once the model bench ran at 2.5 pF too.** The clean-clone
