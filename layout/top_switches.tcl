@@ -1,6 +1,6 @@
 # top_switches layout: S3 of both sides (spice/top_switches.spice), each tgate drawn as
 # its two transistors with the kit's device generators, in the manner of
-# layout/stage_switches.tcl, whose drawing procedures it repeats.
+# layout/stage_switches.tcl, with which it shares layout/switch_lib.tcl.
 # Run by `make layout` (scripts/layout.sh) inside build/layout/:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/top_switches.tcl
 # It writes top_switches.mag, one .mag per generated device and top_switches.gds there,
